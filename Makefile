@@ -1,0 +1,73 @@
+# Linearised 2.35 GHz LNA on IHP SG13G2
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+LEAVES := lna_amp lna_comp lna_bias lna_buf
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := iip3 sparam noise power stab mismatch
+
+.PHONY: all help netlists run test pytest signoff trim clean kit
+
+all: run
+
+help:
+	@echo "make           build the netlists and run every bench at tt (about 2 minutes)"
+	@echo "make netlists  netlist the xschem leaves into build/spice"
+	@echo "make test      run the Python tests, then signoff run on each configuration (about 20 minutes)"
+	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (about 2 minutes)"
+	@echo "make clean     remove build/ and the virtual environment"
+
+# Stop early without the kit
+kit:
+	@test -f $(XSCHEMRC) || { echo "IHP SG13G2 not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+# Python environment for the measurement package
+$(VENV)/done: python/pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e python pytest
+	touch $@
+
+# Netlist one xschem leaf, with its subcircuit lines uncommented
+build/xschem/%.spice: xschem/%.sch | kit
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o build/xschem $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' $@
+	grep -q '^\.subckt $*' $@
+
+build/spice/lna_core.spice: build/xschem/lna_amp.spice build/xschem/lna_comp.spice build/xschem/lna_bias.spice netlist/lna_core.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+build/spice/lna_buf.spice: build/xschem/lna_buf.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+netlists: build/spice/lna_core.spice build/spice/lna_buf.spice
+
+# Run every bench at typical and print the table
+run: netlists $(VENV)/done
+	signoff sim signoff/lna.toml $(BENCHES) --corner tt
+
+pytest: $(VENV)/done
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists $(VENV)/done
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+trim: netlists $(VENV)/done
+	signoff sim signoff/lna.toml trim --corner tt
+
+clean:
+	rm -rf build $(VENV)

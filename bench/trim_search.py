@@ -1,0 +1,82 @@
+# Trim search over the 8 codes at one corner
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+root = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(root / "python"))
+
+from lna_measure import MeasurementError
+from lna_measure.iip3 import POWERS_DBM, file_amplitudes, state_result
+
+SLOPE_WINDOW = (2.7, 3.3)
+CODES = range(8)
+folder = Path(os.environ["SIGNOFF_DIR"])
+
+
+def simulate(code):
+    """Run the iip3 deck at one code in a folder of its own; return that folder."""
+    run = folder / f"code{code}"
+    run.mkdir(exist_ok=True)
+    deck = run / "trim.spice"
+    deck.write_text(f"* trim search, code {code}\n"
+                    f".include {os.environ['SIGNOFF_HEADER']}\n"
+                    f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                    f".include {root / 'bench' / 'iip3.spice'}\n"
+                    f".param code={code}\n"
+                    ".end\n")
+    with open(run / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / "ngspice.log").read_text(errors="replace")
+    if done.returncode or "Error" in text or "aborted" in text:
+        raise SystemExit(f"trim_search: ngspice failed at code {code}; see {run / 'ngspice.log'}")
+    return run
+
+
+def evaluate(run):
+    """IIP3 and slopes with the compensator on at one code."""
+    on = {power: file_amplitudes(run / f"on_m{-power:.0f}.txt") for power in POWERS_DBM}
+    return state_result(on)
+
+
+# Run the codes side by side, one ngspice thread each
+workers = min(len(CODES), os.cpu_count() or 1)
+print(f"trim_search: simulating {len(CODES)} codes on {workers} workers", file=sys.stderr)
+with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+    runs = list(pool.map(simulate, CODES))
+
+# Judge each code by the slope rule, then by IIP3
+rows = []
+for code, run in zip(CODES, runs):
+    try:
+        result = evaluate(run)
+    except MeasurementError as error:
+        raise SystemExit(f"trim_search: code {code}: {error}")
+    slopes = (result.slope, *result.product_slopes)
+    accepted = all(SLOPE_WINDOW[0] <= slope <= SLOPE_WINDOW[1] for slope in slopes)
+    rows.append((code, result.iip3_dbm, *result.product_slopes, accepted))
+    print(f"code {code}: IIP3 {result.iip3_dbm:.2f} dBm, slopes {slopes[1]:.2f} {slopes[2]:.2f}, "
+          f"{'accepted' if accepted else 'rejected'}", file=sys.stderr)
+
+candidates = [row for row in rows if row[-1]]
+if not candidates:
+    raise SystemExit("trim_search: no code keeps both IM3 slopes within 2.7 to 3.3")
+chosen = max(candidates, key=lambda row: row[1])[0]
+
+# Write the table and the chosen code
+corner = os.environ["SIGNOFF_CORNER"]
+lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from the schematic",
+         "code,iip3_dbm,slope_lower,slope_upper,accepted"]
+lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{'yes' if accepted else 'no'}"
+          for code, iip3, lower, upper, accepted in rows]
+(root / "doc" / "trim_search.csv").write_text("\n".join(lines) + "\n")
+(root / "netlist" / "trim_code.spice").write_text(
+    "* Trim code chosen at typical\n\n"
+    f"* Written by bench/trim_search.py (make trim) from the search at {corner}.\n"
+    f".param trim_code={chosen}\n")
+
+print(f"trim_code = {chosen}")
+print(f"trim_iip3_dbm = {dict((row[0], row[1]) for row in rows)[chosen]:.4f}")

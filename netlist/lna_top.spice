@@ -1,0 +1,25 @@
+* LNA top level with its off-core parts
+
+.include ind_q10.spice
+.include trim_code.spice
+
+.subckt lna_top RFIN RFOUT OUT IREF EN T2 T1 T0 VDD VSS
+
+* Input match and degeneration
+xlg RFIN G ind_q10 l=3n
+xls S VSS ind_q10 l=1.1n
+
+* Output tank, about 0.55 pF on OUT
+xld OUT VDD ind_q10 l=8n
+
+* Mixer input
+cmixer OUT VSS 200f
+
+* Estimated wire loads until the core is extracted
+cwire_out OUT VSS 30f
+cwire_g G VSS 15f
+cwire_s S VSS 15f
+
+xcore G S OUT IREF EN T2 T1 T0 VBUF VDD VSS lna_core
+xbuf OUT RFOUT VBUF VDD VSS lna_buf
+.ends lna_top
