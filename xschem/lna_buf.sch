@@ -16,12 +16,12 @@ C {lab_pin.sym} 120 -130 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=SOURCE}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VSS}
 T {follower, 1/gm near 20 ohm} 140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M5 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M5 l=0.13u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 50 0 0 {name=l5 lab=VBUF}
 C {lab_pin.sym} 120 20 0 1 {name=l6 lab=SOURCE}
 C {lab_pin.sym} 120 80 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 50 0 1 {name=l8 lab=VSS}
-T {7 mA sink, mirrors the VBUF replica} 140 60 0 0 0.2 0.2 {}
+T {7 mA sink, wide for headroom at ss 105 C} 140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -40 0 0 {name=COUT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -70 0 1 {name=l9 lab=SOURCE}
 C {lab_pin.sym} 300 -10 0 1 {name=l10 lab=RFOUT}

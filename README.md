@@ -1,0 +1,84 @@
+# Linearised 2.35 GHz LNA on IHP SG13G2
+
+This IP is a cascode low-noise amplifier with inductive source degeneration for a 2.3 to 2.4 GHz
+receiver, built from sg13_lv transistors on one 1.2 V supply. A post-IM3 compensator (M2, M3 and Rd)
+samples the LNA output, makes third-order terms of the opposite sign, and returns them to the output
+so that part of the LNA's own IM3 cancels. A 3-bit trim scales the compensator current by
+0.75 + code/14, an enable pin switches it off, a bias mirror takes a PTAT reference current, and a
+50 ohm source-follower buffer serves the S-parameter measurements. The technique is that of "Improving
+the Linearity of CMOS LNA Using the Post IM3 Compensator" (sections II and III).
+
+## Block diagram
+
+```
+              Lg (3 nH)          lna_core                                           Ld (8 nH)
+RFIN ───LLLL─── G ──┬── Cin ─┬─ M1 ── M1c ──────────────────── OUT ──┬──── LLLL ──── VDD
+                    │       Cex │ lna_amp            Rp to VDD ────────┤
+              Ls (1.1 nH)      S                                     ├── 200 fF (mixer)
+VSS ────LLLL─── S ──┘                                                │
+                      lna_comp  OUT ─ Cc1 ┬ M2 ── M3 ── Rd ── Cc2 ─ OUT
+                                         Cdiv  RL2
+                      lna_bias  IREF ─► VB1  VG2  VB3  VBUF, trim T2..T0, EN
+                                                                     │
+                      lna_buf   OUT ── M4 (follower) ── Cout ── RFOUT (50 ohm)
+```
+
+Lg, Ls and Ld are lumped models with a Q of 10 at 2.35 GHz (netlist/ind_q10.spice) and sit outside
+the core, as do the 200 fF mixer load and, until the core is drawn, the estimated wire loads of 30 fF
+on OUT and 15 fF on G and S.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input from a 50 ohm source |
+| OUT | output | LNA output, which drives the mixer, the buffer and the compensator |
+| RFOUT | output | buffer output into 50 ohm, for S-parameter measurements only |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IREF | input | 50 uA at 27 C, proportional to absolute temperature, sunk into a diode |
+| EN | input | 1 turns the compensator on, 0 turns M2 and M3 off |
+| T2, T1, T0 | input | trim code, static CMOS levels |
+
+The trim code chosen at typical is the constant `trim_code` in netlist/trim_code.spice, and every
+testbench applies it at every corner.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python
+3.11 with venv, and the `signoff` command, which judges every row of the specification at every corner.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list of open items in signoff/pending.
+
+On a fresh machine two commands do all the set-up and the work:
+
+```
+make          # netlists the leaves, installs the Python package in .venv, runs every bench at tt
+make test     # runs the Python tests, then signoff run on each configuration in signoff/
+```
+
+| Target | What it does | Time |
+|---|---|---|
+| `make` | the netlists and every bench at tt, with the results table | about 2 minutes |
+| `make test` | pytest on tests/, then `signoff run signoff/lna.toml` | about 5 minutes |
+| `make trim` | sweeps the 8 codes at tt, writes doc/trim_search.csv and netlist/trim_code.spice | about 2 minutes |
+| `make help` | lists the targets | |
+
+While you design, run one bench at one corner with
+`signoff sim signoff/lna.toml BENCH --corner tt` (BENCH is iip3, sparam, noise, power, stab or
+mismatch).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | the leaf schematics lna_amp, lna_comp, lna_bias and lna_buf |
+| netlist/ | lna_core, lna_top, the inductor model and the trim code |
+| bench/ | one ngspice testbench per measurement, with its post-processing script |
+| python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter) |
+| tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | design notes, the review table, failure notes, the trim search and the CI time |
