@@ -87,8 +87,10 @@ covers it now. Rows 2, 6 and 10 name what is still missing.
      - A 7 dB rise leaves a residue of 0.2, and a gain drift of +0.7 dB moves the correction ratio by
        2.1 dB into the deep null, where the slope leaves its window at a corner.
      - blocks iip3 at corners
-     - CASE12_FIX
-     - CASE12_COVER
+     - Still open. The corners show the case: with the code chosen at tt the slope leaves its window
+       at ff_cold, ff_hot and ss_cold, and at ff_cold the upper product sits near a null at -30 dBm.
+       The fix needs a new cancellation target and is listed in signoff/pending.
+     - iip3 bench at every corner (row iip3, pending)
    * - 13
      - A compensator loop that oscillates fits a negative decay time, which is smaller than the off
        value, so tau_ratio passes.
@@ -100,5 +102,7 @@ covers it now. Rows 2, 6 and 10 name what is still missing.
      - M3's gate drop I*RL2 grows by 1.56 at ss_hot with a PTAT current and rsil, so M3's sink loses
        its headroom there rather than at ss_cold, and the upper codes stop trimming.
      - blocks the trim range
-     - CASE14_FIX
-     - CASE14_COVER
+     - RL2's drop (89 mV at tt, code 3) was chosen from the hot case. At code 7 the M3 sink keeps
+       103 mV over Vdsat at ss_hot and 273 mV at ss_cold. The same bench found the buffer sink M5 short
+       at ss_hot, which was widened.
+     - headroom bench, own row headroom (at least 50 mV at every corner, code 7)

@@ -9,6 +9,7 @@ took 16.7 s of one core while two other simulations shared the 8-core machine.
 |---|---|---|---|
 | iip3 | 5 (on and off at -30 and -24 dBm, one-tone floor) | 5 | 25 |
 | stab | 4 kicks of 12 ns at 1 ps, 1 enable run of 200 ns at 20 ps | 5 | 25 |
+| headroom | none (operating point at code 7) | 5 | 0 |
 | power | 1 of 20 ns with no signal | tt | 1 |
 | fault buffer_sink_width | the power row again | tt | 1 |
 
@@ -16,4 +17,6 @@ CI therefore runs 52 transients, together with the AC sweeps of sparam (16 per c
 point per corner and 30 operating points for mismatch. The trim search (`make trim`, 40 transients)
 is not part of CI.
 
-WHOLE_CI_TIME
+The whole of `.ci/run` in a fresh clone with an empty HOME took 1 min 49 s on 8 cores (venv and
+package install, 69 tests, and `signoff run signoff/lna.toml` with its fault), well inside the
+30-minute aim.

@@ -35,7 +35,7 @@ with `signoff sim signoff/lna.toml iip3 --corner tt` on copies: RL2 of 13 to 17 
 with CC2 of 7 to 8.5 um, and RL2 of 17 to 20 um against RD of 25 to 35 um. None kept both IM3 slopes
 within 2.7 to 3.3 with more than 7.5 dBm. The upper product (2.5 GHz) is cancelled more than the lower
 one, so the slope rule stops the code before the lower product is cancelled enough. The buffer change
-of the next note moved the balance, and the trim search then chose code 6 (TRIM_RESULT).
+of the next note moved the balance, and the trim search then chose code 6, with +8.6 dBm and a rise of 6.9 dB at tt (`signoff run signoff/lna.toml`).
 
 ## M5 out of saturation at ss_hot
 
@@ -46,7 +46,20 @@ and the margin rose to 54 mV. The compensator's own sink keeps 103 mV there.
 
 ## IM3 slope outside 2.5 to 3.5 at some corners
 
-CORNER_NOTE
+With code 6 the iip3 bench stops on its slope rule at three corners of `signoff run signoff/lna.toml`,
+so the iip3 row has no figure there. The compensator-on slopes are 3.81 and 4.92 at ff_cold, 3.67 and
+3.63 at ff_hot, and 3.35 and 3.53 at ss_cold, for the lower and upper products. The IIP3 read at -24 dBm
+is +9.2, +3.8 and +5.2 dBm there, well above the specification's -7 dBm, but a slope outside 2.5 to 3.5
+makes the figure invalid. The off state stays within 3.04 to 3.31 at every corner.
+
+The cause is M2's own higher-order terms. Its gate swings about 0.4 V at the two-tone peak of -24 dBm,
+more than its overdrive, so the injected IM3 grows faster or slower than the cube depending on process
+and temperature. At ff_cold the cancellation is deep at -30 dBm and weaker at -24 dBm, and at ff_hot
+the code barely changes IIP3. Every code from 2 to 7 was run at the three corners, and none brought
+all three inside 2.5 to 3.5. A sweep of CDIV (5, 7 and 9 um) against RL2 (15, 18 and 21 um) at code 5
+over tt and the three corners found no point that held all four either. Closing the corners needs a
+compensator whose M2 stays weakly nonlinear, with the strength restored in another way, which is the
+next step of the design.
 
 ## Bench failures
 
