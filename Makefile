@@ -10,9 +10,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 LEAVES := lna_amp lna_comp lna_bias lna_buf
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := iip3 sparam noise power stab mismatch
+BENCHES := iip3 sparam noise power stab mismatch headroom
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: all help netlists run test pytest signoff trim clean kit
+.PHONY: all help netlists run test pytest signoff trim datasheet clean kit
 
 all: run
 
@@ -21,6 +23,7 @@ help:
 	@echo "make netlists  netlist the xschem leaves into build/spice"
 	@echo "make test      run the Python tests, then signoff run on each configuration (about 20 minutes)"
 	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (about 2 minutes)"
+	@echo "make datasheet redraw the plots in doc/img from the last make test (seconds)"
 	@echo "make clean     remove build/ and the virtual environment"
 
 # Stop early without the kit
@@ -54,6 +57,7 @@ netlists: build/spice/lna_core.spice build/spice/lna_buf.spice
 # Run every bench at typical and print the table
 run: netlists $(VENV)/done
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt
+	@cat build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
 
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -v tests
@@ -68,6 +72,12 @@ test: pytest signoff
 
 trim: netlists $(VENV)/done
 	signoff sim signoff/lna.toml trim --corner tt
+
+# Redraw the datasheet plots from the last sign-off run
+datasheet: $(VENV)/done
+	@test -d build/signoff/lna/spec/iip3/tt || { echo "run make test first"; exit 1; }
+	$(PYTHON) -m pip install --quiet -e 'python[plot]'
+	$(PYTHON) scripts/plot_datasheet.py
 
 clean:
 	rm -rf build $(VENV)

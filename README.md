@@ -68,8 +68,8 @@ given, with the corner where it fell. The trim code is 3 bits, and code 6 was ch
 | Model against transistors | within 3 dB | | | open: no model yet |
 | Model IIP3 over the grid | at least -7 dBm | | | open: no model yet |
 
-The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. The IIP3
-noise figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
+The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. The noise
+figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer.
 
 ## Getting started

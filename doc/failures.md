@@ -61,6 +61,16 @@ over tt and the three corners found no point that held all four either. Closing 
 compensator whose M2 stays weakly nonlinear, with the strength restored in another way, which is the
 next step of the design.
 
+## Budgets missed at typical
+
+The budgets of the plan are met at tt except two. The noise figure is 3.10 dB at tt against a budget of
+2.6 dB (`signoff run signoff/lna.toml`, row nf), because the 1.35 pF Cex that brings wT,eff/w0 near 3
+also raises M1's share of the noise, and the 290 ohm load and the compensator add their own. The limit
+of 5 dB holds with 0.75 dB to spare at ss_hot. The gain moves more over the corners than the ±0.7 dB
+that the plan allows: S21 runs from 11.56 dB at ss_hot to 14.00 dB at ff_cold around 13.27 dB at tt.
+The PTAT reference holds M1's gm, but the 290 ohm rppd load and the buffer's gain move with the corner.
+That drift is part of why the cancellation moves over the corners (previous note).
+
 ## Bench failures
 
 - ngspice 45's `wrs2p` stops with "No Rbase vector given" after `sp`, and writes no file. The sparam

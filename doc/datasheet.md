@@ -1,0 +1,71 @@
+# Linearised 2.35 GHz LNA: datasheet
+
+The LNA is a cascode common-source stage with inductive source degeneration, on sg13_lv transistors of
+IHP SG13G2 and one supply. A post-IM3 compensator at its output cancels part of its third-order
+intermodulation, and a 3-bit trim sets the compensator current. You feed it a PTAT reference current,
+an enable and the trim code, and you load OUT with the mixer.
+
+Every figure on this page comes from the schematic netlists, since the core is not drawn yet, and from
+the run named beside it. No figure comes from the model or from an extracted layout yet.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V, 1.2 V typical |
+| Temperature | -40 to 105 C |
+| Band | 2.3 to 2.4 GHz |
+| Source and buffer load | 50 ohm |
+| OUT load | 200 fF (mixer input) |
+| IREF | 50 uA x (T + 273.15)/300.15, sunk into the IREF diode |
+| EN, T2..T0 | static CMOS levels, 0 or VDD |
+| Off-core parts | Lg 3 nH, Ls 1.1 nH, Ld 8 nH, each with a Q of 10 at 2.35 GHz |
+
+## Electrical characteristics
+
+Over the five corners of `signoff run signoff/lna.toml`: tt at 1.2 V and 27 C; ss with worst-case
+passives at 1.08 V and 105 C (ss_hot) or -40 C (ss_cold); ff with best-case passives at 1.32 V and
+105 C (ff_hot) or -40 C (ff_cold). The trim code is 6, chosen at tt by `make trim`.
+
+| Parameter | Specification's limit | Min | tt | Max | Note |
+|---|---|---|---|---|---|
+| IIP3, compensator on | at least -7 dBm | | +8.62 dBm | | no valid figure at ff_cold, ff_hot and ss_cold, where the IM3 slope leaves 2.5 to 3.5 |
+| IIP3, compensator off | | | +1.75 dBm | | |
+| IIP3 rise | at least 6 dB at tt | | 6.88 dB | | |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.56 dB (ss_hot) | 13.27 dB | 14.00 dB (ff_cold) | RFIN to RFOUT through the buffer |
+| S11, 2.3 to 2.4 GHz | at most -6 dB | -11.23 dB (tt) | -11.23 dB | -10.07 dB (ss_cold) | |
+| NF at 2.35 GHz | at most 5 dB | 2.38 dB (ff_cold) | 3.10 dB | 4.25 dB (ss_hot) | at OUT, source at 290 K |
+| Rollett K, 0.1 to 10 GHz | above 1 | 146 (ff_hot) | 191 | | both EN states, every code |
+| b, 0.1 to 10 GHz | above 0 | 0.048 (ff_hot) | 0.066 | | both EN states, every code |
+| Supply power | at most 20 mW at tt | | 17.51 mW | | reference current included |
+| Ring-down, on over off | at most 1.5 | | 1.00 | 1.04 (ff_cold) | codes 0, 6 and 7 |
+| Compensator current, sigma over mean | at most 0.0833 | | 0.022 | | 30 mismatch samples at tt |
+| M2 threshold, sigma | reported | | 2.27 mV | | 30 mismatch samples at tt |
+| Headroom at code 7 | at least 50 mV (own row) | 54 mV (ss_hot) | 214 mV | | least Vds less Vdsat on the signal path |
+
+![S-parameters at tt](img/s_parameters.png)
+
+S21 and S11 at tt with the chosen code, from the Touchstone file of the sparam bench in the same run.
+
+![Two-tone spectrum at tt](img/two_tone_spectrum.png)
+
+V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from the iip3 bench at tt
+in the same run. The products at 2.2 and 2.5 GHz fall by about 11 and 22 dB.
+
+## Trim
+
+The compensator current follows I_nom (0.75 + code/14) in steps of 7.1 %, from 1.10 mA at code 0 to
+1.73 mA at code 7 at tt (`signoff sim signoff/lna.toml trim_currents --corner tt`). The trim search
+runs the two-tone bench at tt for every code and keeps the codes whose IM3 slopes lie within 2.7 to
+3.3 for both products. Among those it takes the highest IIP3.
+
+![IIP3 against trim code](img/trim_iip3.png)
+
+IIP3 against code at tt, from doc/trim_search.csv (`make trim`).
+
+## Not yet covered
+
+The core is not drawn, so no figure comes from an extracted layout. The Verilog-A model and its map of
+IIP3 over the supply and temperature grid are not built, so the model rows and the mismatch carried to
+IIP3 are missing. The plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the files of
+the last `make test`.
