@@ -33,8 +33,8 @@ covers it now. Rows 2, 6 and 10 name what is still missing.
    * - 3
      - The S21 chain summed to 11 dB, and ss_hot fell below 10 dB.
      - blocks s21
-     - S21 is budgeted with the compensator on, and the buffer's loss is held near 3 dB with a 5.4 pF
-       Cout.
+     - S21 is budgeted with the compensator on. The buffer's Cout is 5.4 pF to cut its series loss,
+       though the buffer still loses about 4.6 dB, so OUT keeps about 18 dB of gain.
      - sparam bench, row s21 at every corner
    * - 4
      - M1 swung 7.1 mA against a 5 mA bias at the two-tone peak of -24 dBm, and clipping cannot be
@@ -88,7 +88,7 @@ covers it now. Rows 2, 6 and 10 name what is still missing.
        2.1 dB into the deep null, where the slope leaves its window at a corner.
      - blocks iip3 at corners
      - Still open. The corners show the case: with the code chosen at tt the slope leaves its window
-       at ff_cold, ff_hot and ss_cold, and at ff_cold the upper product sits near a null at -30 dBm.
+       at ff_cold and ff_hot, and at ff_cold the upper product sits near a null at -30 dBm.
        The fix needs a new cancellation target and is listed in signoff/pending.
      - iip3 bench at every corner (row iip3, pending)
    * - 13
@@ -102,7 +102,7 @@ covers it now. Rows 2, 6 and 10 name what is still missing.
      - M3's gate drop I*RL2 grows by 1.56 at ss_hot with a PTAT current and rsil, so M3's sink loses
        its headroom there rather than at ss_cold, and the upper codes stop trimming.
      - blocks the trim range
-     - RL2's drop (89 mV at tt, code 3) was chosen from the hot case. At code 7 the M3 sink keeps
+     - RL2's drop (about 90 mV at tt, code 3) was chosen from the hot case. At code 7 the M3 sink keeps
        103 mV over Vdsat at ss_hot and 273 mV at ss_cold. The same bench found the buffer sink M5 short
        at ss_hot, which was widened.
      - headroom bench, own row headroom (at least 50 mV at every corner, code 7)

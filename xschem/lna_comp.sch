@@ -21,11 +21,12 @@ C {lab_pin.sym} 250 -30 0 1 {name=l3 lab=gate2}
 C {lab_pin.sym} 250 30 0 1 {name=l4 lab=VSS}
 T {38 fF, linear part
 of the divider} 230 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=RG2 w=0.5e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RG2 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=VG2}
 C {lab_pin.sym} 500 30 0 1 {name=l6 lab=gate2}
-T {65 kOhm, bias corner
-near 2.6 MHz} 480 50 0 0 0.2 0.2 {}
+T {2 kOhm, gate bias settles in 2 ns.
+A slow bias let the swing on the
+nonlinear gate pull its mean down} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2 l=0.26u w=13.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 0 0 0 {name=l7 lab=gate2}
 C {lab_pin.sym} 770 -30 0 1 {name=l8 lab=drain2}
@@ -53,10 +54,10 @@ C {lab_pin.sym} 1520 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l20 lab=VSS}
 T {same fingers as M2,
 so M3 current = M2} 1480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1750 0 0 0 {name=RD w=1e-6 l=40e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1750 0 0 0 {name=RD w=1e-6 l=30e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 -30 0 1 {name=l21 lab=source3}
 C {lab_pin.sym} 1750 30 0 1 {name=l22 lab=inject}
-T {284 Ohm, drawn like RL2,
+T {213 Ohm, drawn like RL2,
 sets injection phase} 1730 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l23 lab=inject}

@@ -47,22 +47,22 @@ testbench applies it at every corner.
 Every figure below comes from the schematic netlists (no layout is drawn yet), from one run of
 `signoff run signoff/lna.toml` over the five corners (tt; ss at 1.08 V and 105 C or -40 C; ff at
 1.32 V and 105 C or -40 C, with the matching passive corners). The worst value over the corners is
-given, with the corner where it fell. The trim code is 3 bits, and code 6 was chosen at tt.
+given, with the corner where it fell. The trim code is 3 bits, and code 7 was chosen at tt.
 
 | Row | Specification's limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| IIP3 at tt, compensator on | at least -7 dBm | +8.62 dBm | tt | met |
-| IIP3 at every corner, compensator on | at least -7 dBm | no figure at ff_cold, ff_hot, ss_cold | | open: IM3 slope outside 2.5 to 3.5 there |
-| IIP3 rise, compensator on less off | at least 6 dB | 6.88 dB | tt | met |
-| IIP3 at tt (stretch) | at least +3 dBm | +8.62 dBm | tt | met |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.56 dB | ss_hot | met |
-| S11, 2.3 to 2.4 GHz | at most -6 dB | -10.07 dB | ss_cold | met |
-| NF at 2.35 GHz | at most 5 dB | 4.25 dB | ss_hot | met |
-| Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 146 | ff_hot | met |
+| IIP3 at tt, compensator on | at least -7 dBm | +8.50 dBm | tt | met |
+| IIP3 at every corner, compensator on | at least -7 dBm | no figure at ff_cold and ff_hot | | open: IM3 slope outside 2.5 to 3.5 there |
+| IIP3 rise, compensator on less off | at least 6 dB | 5.82 dB | tt | open |
+| IIP3 at tt (stretch) | at least +3 dBm | +8.50 dBm | tt | met |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.08 dB | ss_hot | met |
+| S11, 2.3 to 2.4 GHz | at most -6 dB | -10.08 dB | ss_cold | met |
+| NF at 2.35 GHz | at most 5 dB | 4.29 dB | ss_hot | met |
+| Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 172 | ff_hot | met |
 | b, 0.1 to 10 GHz, both EN states, every code | above 0 | 0.048 | ff_hot | met |
-| Supply power at tt | at most 20 mW | 17.51 mW | tt | met |
-| Ring-down time constant, on over off | at most 1.5 | 1.04 | ff_cold | met |
-| Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0221 | tt | met |
+| Supply power at tt | at most 20 mW | 17.65 mW | tt | met |
+| Ring-down time constant, on over off | at most 1.5 | 1.07 | ff_cold | met |
+| Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0218 | tt | met |
 | M2 threshold, sigma, 30 samples | reported | 2.27 mV | tt | reported |
 | Headroom at code 7 (own row) | at least 50 mV | 54 mV | ss_hot | met |
 | Model against transistors | within 3 dB | | | open: no model yet |
@@ -88,9 +88,10 @@ make test     # runs the Python tests, then signoff run on each configuration in
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | the netlists and every bench at tt, with the results table | about 2 minutes |
-| `make test` | pytest on tests/, then `signoff run signoff/lna.toml` | about 5 minutes |
+| `make` | the netlists and every bench at tt, with the results table | about 1 minute |
+| `make test` | pytest on tests/, then `signoff run signoff/lna.toml` | about 3 minutes |
 | `make trim` | sweeps the 8 codes at tt, writes doc/trim_search.csv and netlist/trim_code.spice | about 2 minutes |
+| `make datasheet` | redraws the plots in doc/img from the last `make test` | seconds |
 | `make help` | lists the targets | |
 
 While you design, run one bench at one corner with

@@ -25,20 +25,20 @@ the run named beside it. No figure comes from the model or from an extracted lay
 
 Over the five corners of `signoff run signoff/lna.toml`: tt at 1.2 V and 27 C; ss with worst-case
 passives at 1.08 V and 105 C (ss_hot) or -40 C (ss_cold); ff with best-case passives at 1.32 V and
-105 C (ff_hot) or -40 C (ff_cold). The trim code is 6, chosen at tt by `make trim`.
+105 C (ff_hot) or -40 C (ff_cold). The trim code is 7, chosen at tt by `make trim`.
 
 | Parameter | Specification's limit | Min | tt | Max | Note |
 |---|---|---|---|---|---|
-| IIP3, compensator on | at least -7 dBm | | +8.62 dBm | | no valid figure at ff_cold, ff_hot and ss_cold, where the IM3 slope leaves 2.5 to 3.5 |
-| IIP3, compensator off | | | +1.75 dBm | | |
-| IIP3 rise | at least 6 dB at tt | | 6.88 dB | | |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.56 dB (ss_hot) | 13.27 dB | 14.00 dB (ff_cold) | RFIN to RFOUT through the buffer |
-| S11, 2.3 to 2.4 GHz | at most -6 dB | -11.23 dB (tt) | -11.23 dB | -10.07 dB (ss_cold) | |
-| NF at 2.35 GHz | at most 5 dB | 2.38 dB (ff_cold) | 3.10 dB | 4.25 dB (ss_hot) | at OUT, source at 290 K |
-| Rollett K, 0.1 to 10 GHz | above 1 | 146 (ff_hot) | 191 | | both EN states, every code |
+| IIP3, compensator on | at least -7 dBm | | +8.50 dBm | | no valid figure at ff_cold and ff_hot, where the IM3 slope leaves 2.5 to 3.5 |
+| IIP3, compensator off | | | +2.69 dBm | | |
+| IIP3 rise | at least 6 dB at tt | | 5.82 dB | | under the limit |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.08 dB (ss_hot) | 12.76 dB | 13.42 dB (ff_cold) | RFIN to RFOUT through the buffer |
+| S11, 2.3 to 2.4 GHz | at most -6 dB | -11.25 dB (tt) | -11.25 dB | -10.08 dB (ss_cold) | |
+| NF at 2.35 GHz | at most 5 dB | 2.41 dB (ff_cold) | 3.13 dB | 4.29 dB (ss_hot) | at OUT, source at 290 K |
+| Rollett K, 0.1 to 10 GHz | above 1 | 172 (ff_hot) | 224 | | both EN states, every code |
 | b, 0.1 to 10 GHz | above 0 | 0.048 (ff_hot) | 0.066 | | both EN states, every code |
-| Supply power | at most 20 mW at tt | | 17.51 mW | | reference current included |
-| Ring-down, on over off | at most 1.5 | | 1.00 | 1.04 (ff_cold) | codes 0, 6 and 7 |
+| Supply power | at most 20 mW at tt | | 17.65 mW | | reference current included |
+| Ring-down, on over off | at most 1.5 | | 1.04 | 1.07 (ff_cold) | codes 0 and 7 |
 | Compensator current, sigma over mean | at most 0.0833 | | 0.022 | | 30 mismatch samples at tt |
 | M2 threshold, sigma | reported | | 2.27 mV | | 30 mismatch samples at tt |
 | Headroom at code 7 | at least 50 mV (own row) | 54 mV (ss_hot) | 214 mV | | least Vds less Vdsat on the signal path |
@@ -50,7 +50,7 @@ S21 and S11 at tt with the chosen code, from the Touchstone file of the sparam b
 ![Two-tone spectrum at tt](img/two_tone_spectrum.png)
 
 V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from the iip3 bench at tt
-in the same run. The products at 2.2 and 2.5 GHz fall by about 11 and 22 dB.
+in the same run. The products at 2.2 and 2.5 GHz fall by about 8 and 15 dB.
 
 ## Trim
 

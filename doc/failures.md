@@ -27,15 +27,28 @@ at ff_cold and 2.5 dB less IIP3 than the amplifier without the block (runs of `s
 with and without xcomp, at ff_cold, tt and ss_cold). An NMOS switch MOFF2 (40 um) in M2's source now
 opens with EN low. The off-state slopes came back to 3.1 to 3.3 at every corner.
 
-## IIP3 rise of 5.3 dB after the off state was mended
+## IIP3 rise under 6 dB
 
 Mending the off state raised the off IIP3 at tt from +1.2 to +1.9 dBm, and with the code of the trim
 search (code 3) the rise fell to 5.3 dB against the specification's 6 dB. Three sweeps at tt were run
-with `signoff sim signoff/lna.toml iip3 --corner tt` on copies: RL2 of 13 to 17 um, RD of 25 to 60 um
-with CC2 of 7 to 8.5 um, and RL2 of 17 to 20 um against RD of 25 to 35 um. None kept both IM3 slopes
-within 2.7 to 3.3 with more than 7.5 dBm. The upper product (2.5 GHz) is cancelled more than the lower
-one, so the slope rule stops the code before the lower product is cancelled enough. The buffer change
-of the next note moved the balance, and the trim search then chose code 6, with +8.6 dBm and a rise of 6.9 dB at tt (`signoff run signoff/lna.toml`).
+with `signoff sim signoff/lna.toml iip3 --corner tt` on copies of the project: RL2 of 13 to 17 um, RD
+of 25 to 60 um with CC2 of 7 to 8.5 um, and RL2 of 17 to 20 um against RD of 25 to 35 um. None kept
+both IM3 slopes within 2.7 to 3.3 with more than 7.5 dBm. The upper product (2.5 GHz) is cancelled
+more than the lower one, so the slope rule stops the code before the lower product is cancelled
+enough. After the buffer change below the trim search chose code 6 with a rise of 6.9 dB, but that
+figure rested on the slow gate bias of the next note.
+
+## M2's gate bias did not settle within the record
+
+RG2 was a 65 kohm rhigh, so M2's gate bias settled in about 60 ns, while the iip3 bench records 5 to
+15 ns. The two-tone swing on M2's nonlinear gate capacitance pulled the gate's mean 25 to 42 mV below
+VG2 during the record, by an amount that grows with the input power, which acted as an extra
+higher-order term and also degraded the off state. RG2 is now a 2 kohm rppd, which settles in about
+2 ns, and RD went from 284 to 213 ohm to rebalance the two products. The trim search then chose
+code 7, with +8.50 dBm on and +2.69 dBm off at tt, so the rise is 5.82 dB, under the specification's
+6 dB (`signoff run signoff/lna.toml`). The on state is set by the lower product at -30 dBm and the off
+state by the upper product at -24 dBm. IIP3 still rises with every code step, and code 7 is the top of
+the range, so the compensator is weaker at tt than the trim range was meant to centre on.
 
 ## M5 out of saturation at ss_hot
 
@@ -46,30 +59,34 @@ and the margin rose to 54 mV. The compensator's own sink keeps 103 mV there.
 
 ## IM3 slope outside 2.5 to 3.5 at some corners
 
-With code 6 the iip3 bench stops on its slope rule at three corners of `signoff run signoff/lna.toml`,
-so the iip3 row has no figure there. The compensator-on slopes are 3.81 and 4.92 at ff_cold, 3.67 and
-3.63 at ff_hot, and 3.35 and 3.53 at ss_cold, for the lower and upper products. The IIP3 read at -24 dBm
-is +9.2, +3.8 and +5.2 dBm there, well above the specification's -7 dBm, but a slope outside 2.5 to 3.5
-makes the figure invalid. The off state stays within 3.04 to 3.31 at every corner.
+With code 7 the iip3 bench stops on its slope rule at two corners of `signoff run signoff/lna.toml`,
+so the iip3 row has no figure there. The compensator-on slopes are 3.74 and 4.03 at ff_cold and 3.52
+and 3.52 at ff_hot, for the lower and upper products. The IIP3 read at -24 dBm is +8.7 and +4.5 dBm
+there, well above the specification's -7 dBm, but a slope outside 2.5 to 3.5 makes the figure invalid.
+The off state stays within 3.06 to 3.24 at every corner.
 
-The cause is M2's own higher-order terms. Its gate swings about 0.4 V at the two-tone peak of -24 dBm,
-more than its overdrive, so the injected IM3 grows faster or slower than the cube depending on process
-and temperature. At ff_cold the cancellation is deep at -30 dBm and weaker at -24 dBm, and at ff_hot
-the code barely changes IIP3. Every code from 2 to 7 was run at the three corners, and none brought
-all three inside 2.5 to 3.5. A sweep of CDIV (5, 7 and 9 um) against RL2 (15, 18 and 21 um) at code 5
-over tt and the three corners found no point that held all four either. Closing the corners needs a
-compensator whose M2 stays weakly nonlinear, with the strength restored in another way, which is the
-next step of the design.
+The amplifier's own fifth-order term is 25 to 38 % of its third-order term at -24 dBm at tt, ff_hot
+and ff_cold, and the compensator does not follow it over the corners. Relative to tt, the ratio of
+injected to own IM3 is about 0.6 at ss_hot, 1.07 at ss_cold, 0.45 at ff_hot and 0.78 at ff_cold,
+because M2's third-order term, with its overdrive copied from the replica, falls with temperature.
+ff_cold therefore lands near a null, where the fifth-order term sets the slope, and ff_hot is left
+with too little cancellation and the fifth-order term in phase. Every code from 2 to 7 was run at the
+failing corners with the earlier RG2, and a sweep of CDIV (5, 7 and 9 um) against RL2 (15, 18 and
+21 um) at code 5 over tt and the failing corners found no point that held all of them. With the 2 kohm
+RG2, RD of 142, 213, 284 and 710 ohm were run, and 213 ohm failed the fewest corners. Closing the
+corners needs an M2 bias whose third-order term tracks the amplifier's over temperature, or a smaller
+fifth-order term in the amplifier, which is the next step of the design.
 
 ## Budgets missed at typical
 
-The budgets of the plan are met at tt except two. The noise figure is 3.10 dB at tt against a budget of
-2.6 dB (`signoff run signoff/lna.toml`, row nf), because the 1.35 pF Cex that brings wT,eff/w0 near 3
-also raises M1's share of the noise, and the 290 ohm load and the compensator add their own. The limit
-of 5 dB holds with 0.75 dB to spare at ss_hot. The gain moves more over the corners than the ±0.7 dB
-that the plan allows: S21 runs from 11.56 dB at ss_hot to 14.00 dB at ff_cold around 13.27 dB at tt.
-The PTAT reference holds M1's gm, but the 290 ohm rppd load and the buffer's gain move with the corner.
-That drift is part of why the cancellation moves over the corners (previous note).
+Three budgets of the plan are missed at tt (`signoff run signoff/lna.toml`). The noise figure is
+3.13 dB against a budget of 2.6 dB, because the 1.35 pF Cex that brings wT,eff/w0 near 3 also raises
+M1's share of the noise, and the 290 ohm load and the compensator add their own. The limit of 5 dB
+holds with 0.7 dB to spare at ss_hot. S21 is 12.76 dB at the band edge against a budget of 13 dB,
+after the compensator's 2 kohm RG2 loaded OUT a little more. The gain also moves more over the corners
+than the ±0.7 dB that the plan allows: S21 runs from 11.08 dB at ss_hot to 13.42 dB at ff_cold. The
+PTAT reference holds M1's gm, but the 290 ohm rppd load and the buffer's gain move with the corner,
+and that drift is part of why the cancellation moves over the corners.
 
 ## Bench failures
 

@@ -26,9 +26,9 @@ M2's source when EN is low, so that the OUT swing cannot turn M2 on while VG2 si
 | M3 | sg13_lv_nmos 100/0.3 um, 20 fingers | |
 | MOFF2 | sg13_lv_nmos 40/0.13 um, 8 fingers | a few ohms in M2's source |
 | RL2 | rsil 1/15 um | 113 ohm |
-| RD | rsil 1/40 um | 284 ohm, same width and orientation as RL2 |
+| RD | rsil 1/30 um | 213 ohm, same width and orientation as RL2 |
 | CC1, CDIV, CC2 | cap_cmim 24, 5 and 7 um square | 868, 38 and 75 fF |
-| RG2 | rhigh 0.5/20 um | 65 kohm |
+| RG2 | rppd 0.5/4 um | 2 kohm, so that M2's gate bias settles in about 2 ns |
 
 ## Currents against code
 
@@ -52,5 +52,8 @@ twice its replica's current because its drain sits at 1.1 V against the replica'
 
 The two-tone peak at M2's gate is about 0.4 V at -24 dBm, more than its 0.3 V overdrive, because a
 smaller swing did not give enough injected IM3 against the fundamental loading of OUT. M2's own higher
-orders then depend on the corner, so the IM3 slope with the compensator on leaves 2.5 to 3.5 at ff_cold,
-ff_hot and ss_cold (doc/failures.md). At ff_hot the trim code barely moves IIP3.
+orders then depend on the corner, so the IM3 slope with the compensator on leaves 2.5 to 3.5 at ff_cold
+and ff_hot (doc/failures.md). With the code chosen at tt (7, the top of the range) the rise at tt is
+5.82 dB. RG2 must stay small: with 65 kohm the gate bias took about 60 ns to settle, longer than the
+iip3 bench's record, and the swing on M2's gate capacitance pulled its mean down by a power-dependent
+amount.
