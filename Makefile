@@ -19,9 +19,9 @@ space := $(empty) $(empty)
 all: run
 
 help:
-	@echo "make           build the netlists and run every bench at tt (about 2 minutes)"
+	@echo "make           build the netlists and run every bench at tt (about 1 minute)"
 	@echo "make netlists  netlist the xschem leaves into build/spice"
-	@echo "make test      run the Python tests, then signoff run on each configuration (about 20 minutes)"
+	@echo "make test      run the Python tests, then signoff run on each configuration (about 3 minutes)"
 	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (about 2 minutes)"
 	@echo "make datasheet redraw the plots in doc/img from the last make test (seconds)"
 	@echo "make clean     remove build/ and the virtual environment"

@@ -108,4 +108,5 @@ mismatch).
 | python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design notes, the review table, failure notes, the trim search and the CI time |
+| scripts/ | the generator of the lna_bias sheet and of the datasheet plots |
+| doc/ | the datasheet, design notes, the review table, failure notes, the trim search and the CI time |
