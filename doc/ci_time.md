@@ -17,6 +17,6 @@ CI therefore runs 52 transients, together with the AC sweeps of sparam (16 per c
 point per corner and 30 operating points for mismatch. The trim search (`make trim`, 40 transients)
 is not part of CI.
 
-The whole of `.ci/run` in a fresh clone with an empty HOME took 1 min 49 s on 8 cores (venv and
+The whole of `.ci/run` in a fresh clone with an empty HOME took 2 min 5 s on 8 cores (venv and
 package install, 69 tests, and `signoff run signoff/lna.toml` with its fault), well inside the
 30-minute aim.
