@@ -53,20 +53,19 @@ def mos(kind, name, x, y, d, g, s, b, w, l, ng, text):
     note(x - 20, y + 45, text)
 
 
-def res(name, x, y, p, m, w, l, text):
-    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w} l={l} model=rppd "
-                 f"body=VSS spiceprefix=X b=0 m=1}}")
-    lab(x, y - 30, p, True)
-    lab(x, y + 30, m, True)
-    note(x - 20, y + 45, text)
-
-
-def cap(name, x, y, top, bottom, w, l, text):
-    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 "
-                 f"spiceprefix=X}}")
+def two_pin(symbol, properties, x, y, top, bottom, text):
+    lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{properties}}}")
     lab(x, y - 30, top, True)
     lab(x, y + 30, bottom, True)
     note(x - 20, y + 45, text)
+
+
+def res(name, x, y, p, m, w, l, text):
+    two_pin("rppd", f"name={name} w={w} l={l} model=rppd body=VSS spiceprefix=X b=0 m=1", x, y, p, m, text)
+
+
+def cap(name, x, y, top, bottom, w, l, text):
+    two_pin("cap_cmim", f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X", x, y, top, bottom, text)
 
 
 note(-400, -560, "LNA bias mirror and trim array")
