@@ -55,9 +55,15 @@ build/spice/lna_buf.spice: build/xschem/lna_buf.spice
 netlists: build/spice/lna_core.spice build/spice/lna_buf.spice
 
 # Run every bench at typical and print the table
+# A missed row is a result, not a broken build, so only a bench that gave no figure stops make.
+TABLE := build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
 run: netlists $(VENV)/done
-	signoff sim signoff/lna.toml $(BENCHES) --corner tt
-	@cat build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+	@rm -f $(TABLE)
+	-signoff sim signoff/lna.toml $(BENCHES) --corner tt
+	@test -f $(TABLE) || { echo "error: signoff sim wrote no table"; exit 1; }
+	@cat $(TABLE)
+	@! grep -q 'not measured' $(TABLE) || { echo "error: a bench gave no figure (see the table)"; exit 1; }
+	@grep 'missed' $(TABLE) | awk -F'|' '{print "missed at tt:" $$2 "(" $$3 "), worst" $$4}' || echo "every row is met at tt"
 
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -v tests

@@ -1,6 +1,6 @@
 * LNA top level with its off-core parts
 
-.include ind_q10.spice
+* The inductor model ind_q10 is given to the simulator once, by signoff's spice.include
 .include trim_code.spice
 
 .subckt lna_top RFIN RFOUT OUT IREF EN T2 T1 T0 VDD VSS

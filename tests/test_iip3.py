@@ -14,7 +14,7 @@ from synthetic import (POWERS_DBM, cubic_intercept_dbm, load_case, signal, time_
                        write_bench_folder, write_wrdata)
 
 FIGURE_NAMES = ["iip3_dbm", "iip3_off_dbm", "iip3_rise_db", "slope_on", "slope_off",
-                "floor_margin_db"]
+                "slope_off_max", "im3_split_off_db", "gain_loss_db", "floor_margin_db"]
 WORST_CASES = load_case("iip3_worst.toml")["case"]
 
 
@@ -166,6 +166,30 @@ def test_rise_is_on_minus_off():
     assert figures["iip3_off_dbm"] == pytest.approx(poor["iip3_dbm"])
     assert figures["iip3_rise_db"] == pytest.approx(good["iip3_dbm"] - poor["iip3_dbm"])
     assert figures["floor_margin_db"] == pytest.approx(-80.0 + 240.0)
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["as written", "mirrored"])
+def test_off_state_figures(mirror):
+    on, off = WORST_CASES[0], WORST_CASES[2]
+    floor = np.full(4, 1e-12)
+    figures = iip3.figures(levels_to_amplitudes(on, not mirror), levels_to_amplitudes(off, mirror), floor)
+    print(figures)
+
+    # Products of the off state lie 2 dB apart at -30 dBm and 1.5 dB at -24 dBm
+    assert figures["im3_split_off_db"] == pytest.approx(2.0)
+    assert figures["slope_off_max"] == pytest.approx(3.416667, abs=1e-6)
+
+    # The weaker tone at -30 dBm is -20 dBV off and -20.5 dBV on
+    assert figures["gain_loss_db"] == pytest.approx(0.5)
+
+
+def test_gain_loss_from_waveforms(tmp_path):
+    case = load_case("iip3_gain_loss.toml")
+    figures = iip3.measure_folder(write_bench_folder(tmp_path, case))
+    print(figures)
+    expected = case["expected"]
+    assert figures["gain_loss_db"] == pytest.approx(expected["gain_loss_db"], abs=expected["tolerance_db"])
+    assert figures["im3_split_off_db"] == pytest.approx(0.0, abs=expected["tolerance_db"])
 
 
 # Bad inputs

@@ -29,6 +29,8 @@ class StateResult(NamedTuple):
     slope: float
     product_slopes: tuple[float, float]
     im3_lowest_power_db: float
+    fundamental_lowest_power_db: float
+    product_split_db: float
 
 
 def read_wrdata(path):
@@ -115,7 +117,9 @@ def state_result(amplitudes_by_power):
         iip3_dbm=float(iip3.min()),
         slope=float((worst[1] - worst[0]) / span),
         product_slopes=tuple(float(slope) for slope in (products[1] - products[0]) / span),
-        im3_lowest_power_db=float(worst[0]))
+        im3_lowest_power_db=float(worst[0]),
+        fundamental_lowest_power_db=float(fundamental[0]),
+        product_split_db=float(np.abs(products[:, 0] - products[:, 1]).max()))
 
 
 def figures(on, off, floor):
@@ -147,6 +151,9 @@ def figures(on, off, floor):
         "iip3_rise_db": result_on.iip3_dbm - result_off.iip3_dbm,
         "slope_on": result_on.slope,
         "slope_off": result_off.slope,
+        "slope_off_max": max(result_off.slope, *result_off.product_slopes),
+        "im3_split_off_db": result_off.product_split_db,
+        "gain_loss_db": result_off.fundamental_lowest_power_db - result_on.fundamental_lowest_power_db,
         "floor_margin_db": margins[name],
     }
 

@@ -26,6 +26,9 @@ iip3_off_dbm = 3.2906
 iip3_rise_db = 6.9897
 slope_on = 3.0
 slope_off = 3.0
+slope_off_max = 3.0
+im3_split_off_db = 0.0
+gain_loss_db = 0.0
 floor_margin_db = 25.0
 tolerance_db = 0.1
 slope_tolerance = 0.01
