@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 T {LNA bias mirror and trim array} -400 -560 0 0 0.2 0.2 {}
-T {Drawn by scripts/draw_lna_bias.py, which is the source of this sheet} -400 -520 0 0 0.2 0.2 {}
 T {reference and feeds} -20 -200 0 0 0.2 0.2 {}
 T {VB1 and VBUF replicas} 980 -440 0 0 0.2 0.2 {}
 T {VG2 replica, VB3 filter, clamps} 1480 -440 0 0 0.2 0.2 {}
 T {enable and trim inverters} 2480 -440 0 0 0.2 0.2 {}
 T {group switches} -20 880 0 0 0.2 0.2 {}
-T {trim units, 21 base, then 2, 4 and 8} -20 1280 0 0 0.2 0.2 {}
+T {trim units, one vectored instance a group, each unit a separate device} -20 1280 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=EN}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=T2}
@@ -59,12 +58,6 @@ C {lab_pin.sym} 520 -270 0 1 {name=l22 lab=PTRIM}
 C {lab_pin.sym} 480 -300 0 0 {name=l23 lab=PTRIM}
 C {lab_pin.sym} 520 -300 0 1 {name=l24 lab=VDD}
 T {unit fingers, 50 uA} 480 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MTRIMOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 -330 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 770 -270 0 1 {name=l26 lab=PTRIM}
-C {lab_pin.sym} 730 -300 0 0 {name=l27 lab=EN}
-C {lab_pin.sym} 770 -300 0 1 {name=l28 lab=VDD}
-T {minimum, static} 730 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 -500 0 0 {name=CPBIAS model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -530 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 250 -470 0 1 {name=l30 lab=PBIAS}
@@ -207,213 +200,31 @@ C {lab_pin.sym} 770 1030 0 1 {name=l116 lab=VG2}
 C {lab_pin.sym} 730 1000 0 0 {name=l117 lab=T2B}
 C {lab_pin.sym} 770 1000 0 1 {name=l118 lab=VDD}
 T {2u per unit, equal drop} 730 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MTRIM01 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 20 1430 0 1 {name=l120 lab=BASE}
-C {lab_pin.sym} -20 1400 0 0 {name=l121 lab=PTRIM}
-C {lab_pin.sym} 20 1400 0 1 {name=l122 lab=VDD}
-T {unit, 12.5 uA} -20 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1400 0 0 {name=MTRIM02 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 1370 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 270 1430 0 1 {name=l124 lab=BASE}
-C {lab_pin.sym} 230 1400 0 0 {name=l125 lab=PTRIM}
-C {lab_pin.sym} 270 1400 0 1 {name=l126 lab=VDD}
-T {unit, 12.5 uA} 230 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MTRIM03 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1370 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 520 1430 0 1 {name=l128 lab=BASE}
-C {lab_pin.sym} 480 1400 0 0 {name=l129 lab=PTRIM}
-C {lab_pin.sym} 520 1400 0 1 {name=l130 lab=VDD}
-T {unit, 12.5 uA} 480 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1400 0 0 {name=MTRIM04 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 1370 0 1 {name=l131 lab=VDD}
-C {lab_pin.sym} 770 1430 0 1 {name=l132 lab=BASE}
-C {lab_pin.sym} 730 1400 0 0 {name=l133 lab=PTRIM}
-C {lab_pin.sym} 770 1400 0 1 {name=l134 lab=VDD}
-T {unit, 12.5 uA} 730 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=MTRIM05 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1370 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 1020 1430 0 1 {name=l136 lab=BASE}
-C {lab_pin.sym} 980 1400 0 0 {name=l137 lab=PTRIM}
-C {lab_pin.sym} 1020 1400 0 1 {name=l138 lab=VDD}
-T {unit, 12.5 uA} 980 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1400 0 0 {name=MTRIM06 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 1370 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} 1270 1430 0 1 {name=l140 lab=BASE}
-C {lab_pin.sym} 1230 1400 0 0 {name=l141 lab=PTRIM}
-C {lab_pin.sym} 1270 1400 0 1 {name=l142 lab=VDD}
-T {unit, 12.5 uA} 1230 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=MTRIM07 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1370 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 1520 1430 0 1 {name=l144 lab=BASE}
-C {lab_pin.sym} 1480 1400 0 0 {name=l145 lab=PTRIM}
-C {lab_pin.sym} 1520 1400 0 1 {name=l146 lab=VDD}
-T {unit, 12.5 uA} 1480 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 1400 0 0 {name=MTRIM08 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 1370 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 1770 1430 0 1 {name=l148 lab=BASE}
-C {lab_pin.sym} 1730 1400 0 0 {name=l149 lab=PTRIM}
-C {lab_pin.sym} 1770 1400 0 1 {name=l150 lab=VDD}
-T {unit, 12.5 uA} 1730 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MTRIM09 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 1 {name=l151 lab=VDD}
-C {lab_pin.sym} 2020 1430 0 1 {name=l152 lab=BASE}
-C {lab_pin.sym} 1980 1400 0 0 {name=l153 lab=PTRIM}
-C {lab_pin.sym} 2020 1400 0 1 {name=l154 lab=VDD}
-T {unit, 12.5 uA} 1980 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 1400 0 0 {name=MTRIM10 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2270 1370 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 2270 1430 0 1 {name=l156 lab=BASE}
-C {lab_pin.sym} 2230 1400 0 0 {name=l157 lab=PTRIM}
-C {lab_pin.sym} 2270 1400 0 1 {name=l158 lab=VDD}
-T {unit, 12.5 uA} 2230 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1400 0 0 {name=MTRIM11 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1370 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 2520 1430 0 1 {name=l160 lab=BASE}
-C {lab_pin.sym} 2480 1400 0 0 {name=l161 lab=PTRIM}
-C {lab_pin.sym} 2520 1400 0 1 {name=l162 lab=VDD}
-T {unit, 12.5 uA} 2480 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 1400 0 0 {name=MTRIM12 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2770 1370 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 2770 1430 0 1 {name=l164 lab=BASE}
-C {lab_pin.sym} 2730 1400 0 0 {name=l165 lab=PTRIM}
-C {lab_pin.sym} 2770 1400 0 1 {name=l166 lab=VDD}
-T {unit, 12.5 uA} 2730 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MTRIM13 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 20 1730 0 1 {name=l168 lab=BASE}
-C {lab_pin.sym} -20 1700 0 0 {name=l169 lab=PTRIM}
-C {lab_pin.sym} 20 1700 0 1 {name=l170 lab=VDD}
-T {unit, 12.5 uA} -20 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1700 0 0 {name=MTRIM14 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 1670 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 270 1730 0 1 {name=l172 lab=BASE}
-C {lab_pin.sym} 230 1700 0 0 {name=l173 lab=PTRIM}
-C {lab_pin.sym} 270 1700 0 1 {name=l174 lab=VDD}
-T {unit, 12.5 uA} 230 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1700 0 0 {name=MTRIM15 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1670 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 520 1730 0 1 {name=l176 lab=BASE}
-C {lab_pin.sym} 480 1700 0 0 {name=l177 lab=PTRIM}
-C {lab_pin.sym} 520 1700 0 1 {name=l178 lab=VDD}
-T {unit, 12.5 uA} 480 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1700 0 0 {name=MTRIM16 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 1670 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 770 1730 0 1 {name=l180 lab=BASE}
-C {lab_pin.sym} 730 1700 0 0 {name=l181 lab=PTRIM}
-C {lab_pin.sym} 770 1700 0 1 {name=l182 lab=VDD}
-T {unit, 12.5 uA} 730 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1700 0 0 {name=MTRIM17 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1670 0 1 {name=l183 lab=VDD}
-C {lab_pin.sym} 1020 1730 0 1 {name=l184 lab=BASE}
-C {lab_pin.sym} 980 1700 0 0 {name=l185 lab=PTRIM}
-C {lab_pin.sym} 1020 1700 0 1 {name=l186 lab=VDD}
-T {unit, 12.5 uA} 980 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1700 0 0 {name=MTRIM18 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 1670 0 1 {name=l187 lab=VDD}
-C {lab_pin.sym} 1270 1730 0 1 {name=l188 lab=BASE}
-C {lab_pin.sym} 1230 1700 0 0 {name=l189 lab=PTRIM}
-C {lab_pin.sym} 1270 1700 0 1 {name=l190 lab=VDD}
-T {unit, 12.5 uA} 1230 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1700 0 0 {name=MTRIM19 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1670 0 1 {name=l191 lab=VDD}
-C {lab_pin.sym} 1520 1730 0 1 {name=l192 lab=BASE}
-C {lab_pin.sym} 1480 1700 0 0 {name=l193 lab=PTRIM}
-C {lab_pin.sym} 1520 1700 0 1 {name=l194 lab=VDD}
-T {unit, 12.5 uA} 1480 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 1700 0 0 {name=MTRIM20 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 1670 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 1770 1730 0 1 {name=l196 lab=BASE}
-C {lab_pin.sym} 1730 1700 0 0 {name=l197 lab=PTRIM}
-C {lab_pin.sym} 1770 1700 0 1 {name=l198 lab=VDD}
-T {unit, 12.5 uA} 1730 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1700 0 0 {name=MTRIM21 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1670 0 1 {name=l199 lab=VDD}
-C {lab_pin.sym} 2020 1730 0 1 {name=l200 lab=BASE}
-C {lab_pin.sym} 1980 1700 0 0 {name=l201 lab=PTRIM}
-C {lab_pin.sym} 2020 1700 0 1 {name=l202 lab=VDD}
-T {unit, 12.5 uA} 1980 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 1700 0 0 {name=MTRIM22 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2270 1670 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 2270 1730 0 1 {name=l204 lab=GROUP0}
-C {lab_pin.sym} 2230 1700 0 0 {name=l205 lab=PTRIM}
-C {lab_pin.sym} 2270 1700 0 1 {name=l206 lab=VDD}
-T {unit, 12.5 uA} 2230 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1700 0 0 {name=MTRIM23 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1670 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 2520 1730 0 1 {name=l208 lab=GROUP0}
-C {lab_pin.sym} 2480 1700 0 0 {name=l209 lab=PTRIM}
-C {lab_pin.sym} 2520 1700 0 1 {name=l210 lab=VDD}
-T {unit, 12.5 uA} 2480 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 1700 0 0 {name=MTRIM24 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2770 1670 0 1 {name=l211 lab=VDD}
-C {lab_pin.sym} 2770 1730 0 1 {name=l212 lab=GROUP1}
-C {lab_pin.sym} 2730 1700 0 0 {name=l213 lab=PTRIM}
-C {lab_pin.sym} 2770 1700 0 1 {name=l214 lab=VDD}
-T {unit, 12.5 uA} 2730 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MTRIM25 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 20 2030 0 1 {name=l216 lab=GROUP1}
-C {lab_pin.sym} -20 2000 0 0 {name=l217 lab=PTRIM}
-C {lab_pin.sym} 20 2000 0 1 {name=l218 lab=VDD}
-T {unit, 12.5 uA} -20 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 2000 0 0 {name=MTRIM26 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 1970 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 270 2030 0 1 {name=l220 lab=GROUP1}
-C {lab_pin.sym} 230 2000 0 0 {name=l221 lab=PTRIM}
-C {lab_pin.sym} 270 2000 0 1 {name=l222 lab=VDD}
-T {unit, 12.5 uA} 230 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2000 0 0 {name=MTRIM27 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1970 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 520 2030 0 1 {name=l224 lab=GROUP1}
-C {lab_pin.sym} 480 2000 0 0 {name=l225 lab=PTRIM}
-C {lab_pin.sym} 520 2000 0 1 {name=l226 lab=VDD}
-T {unit, 12.5 uA} 480 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 2000 0 0 {name=MTRIM28 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 1970 0 1 {name=l227 lab=VDD}
-C {lab_pin.sym} 770 2030 0 1 {name=l228 lab=GROUP2}
-C {lab_pin.sym} 730 2000 0 0 {name=l229 lab=PTRIM}
-C {lab_pin.sym} 770 2000 0 1 {name=l230 lab=VDD}
-T {unit, 12.5 uA} 730 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MTRIM29 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1970 0 1 {name=l231 lab=VDD}
-C {lab_pin.sym} 1020 2030 0 1 {name=l232 lab=GROUP2}
-C {lab_pin.sym} 980 2000 0 0 {name=l233 lab=PTRIM}
-C {lab_pin.sym} 1020 2000 0 1 {name=l234 lab=VDD}
-T {unit, 12.5 uA} 980 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 2000 0 0 {name=MTRIM30 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 1970 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 1270 2030 0 1 {name=l236 lab=GROUP2}
-C {lab_pin.sym} 1230 2000 0 0 {name=l237 lab=PTRIM}
-C {lab_pin.sym} 1270 2000 0 1 {name=l238 lab=VDD}
-T {unit, 12.5 uA} 1230 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=MTRIM31 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1970 0 1 {name=l239 lab=VDD}
-C {lab_pin.sym} 1520 2030 0 1 {name=l240 lab=GROUP2}
-C {lab_pin.sym} 1480 2000 0 0 {name=l241 lab=PTRIM}
-C {lab_pin.sym} 1520 2000 0 1 {name=l242 lab=VDD}
-T {unit, 12.5 uA} 1480 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 2000 0 0 {name=MTRIM32 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 1970 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 1770 2030 0 1 {name=l244 lab=GROUP2}
-C {lab_pin.sym} 1730 2000 0 0 {name=l245 lab=PTRIM}
-C {lab_pin.sym} 1770 2000 0 1 {name=l246 lab=VDD}
-T {unit, 12.5 uA} 1730 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2000 0 0 {name=MTRIM33 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1970 0 1 {name=l247 lab=VDD}
-C {lab_pin.sym} 2020 2030 0 1 {name=l248 lab=GROUP2}
-C {lab_pin.sym} 1980 2000 0 0 {name=l249 lab=PTRIM}
-C {lab_pin.sym} 2020 2000 0 1 {name=l250 lab=VDD}
-T {unit, 12.5 uA} 1980 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2000 0 0 {name=MTRIM34 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2270 1970 0 1 {name=l251 lab=VDD}
-C {lab_pin.sym} 2270 2030 0 1 {name=l252 lab=GROUP2}
-C {lab_pin.sym} 2230 2000 0 0 {name=l253 lab=PTRIM}
-C {lab_pin.sym} 2270 2000 0 1 {name=l254 lab=VDD}
-T {unit, 12.5 uA} 2230 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2000 0 0 {name=MTRIM35 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1970 0 1 {name=l255 lab=VDD}
-C {lab_pin.sym} 2520 2030 0 1 {name=l256 lab=GROUP2}
-C {lab_pin.sym} 2480 2000 0 0 {name=l257 lab=PTRIM}
-C {lab_pin.sym} 2520 2000 0 1 {name=l258 lab=VDD}
-T {unit, 12.5 uA} 2480 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MTRIMBASE[20:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 20 1430 0 1 {name=l301 lab=BASE}
+C {lab_pin.sym} -20 1400 0 0 {name=l302 lab=PTRIM}
+C {lab_pin.sym} 20 1400 0 1 {name=l303 lab=VDD}
+T {21 base units, on with EN,
+12.5 uA each} -20 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MTRIM0[1:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 320 1430 0 1 {name=l305 lab=GROUP0}
+C {lab_pin.sym} 280 1400 0 0 {name=l306 lab=PTRIM}
+C {lab_pin.sym} 320 1400 0 1 {name=l307 lab=VDD}
+T {bit 0, 2 units,
+12.5 uA each} 280 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MTRIM1[3:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} 620 1430 0 1 {name=l309 lab=GROUP1}
+C {lab_pin.sym} 580 1400 0 0 {name=l310 lab=PTRIM}
+C {lab_pin.sym} 620 1400 0 1 {name=l311 lab=VDD}
+T {bit 1, 4 units,
+12.5 uA each} 580 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MTRIM2[7:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=l312 lab=VDD}
+C {lab_pin.sym} 920 1430 0 1 {name=l313 lab=GROUP2}
+C {lab_pin.sym} 880 1400 0 0 {name=l314 lab=PTRIM}
+C {lab_pin.sym} 920 1400 0 1 {name=l315 lab=VDD}
+T {bit 2, 8 units,
+12.5 uA each} 880 1445 0 0 0.2 0.2 {}

@@ -5,11 +5,10 @@ the NMOS diode MREF, and two NMOS legs mirror it into two PMOS diodes. PBIAS (MP
 sources of the VB1 and VBUF replicas, which stay on whatever EN is. PTRIM (MPTRIMDIODE) feeds the 35
 trim units that sum into the VG2 replica MG2R. VB3 is VG2 through a 21 kohm rppd and a 1 pF cap_cmim.
 Every current comes from IREF, so the block has no self-biased loop and needs no start-up circuit.
-The sheet is drawn by scripts/draw_lna_bias.py, so sizes are changed there.
 
 ## Trim and enable
 
-The 35 units are separate instances. 21 base units are on while EN is high, and groups of 2, 4 and 8
+Each trim group is one vectored instance on the sheet (MTRIM2[7:0] for bit 2), which xschem netlists as separate devices, so the 35 units draw their mismatch one by one. 21 base units are on while EN is high, and groups of 2, 4 and 8
 units are switched by T0, T1 and T2, so the replica current is I_nom (0.75 + code/14). Each group
 switch is a PMOS with 2 um of width per unit, so every group sees the same drop. With EN low, MENABLE
 cuts the PTRIM feed, MTRIMOFF pulls PTRIM to VDD, and MCLAMPG2 and MCLAMPB3 pull VG2 and VB3 to VSS.
@@ -25,7 +24,7 @@ Four small inverters make the inverted enable and trim bits.
 | MREPLICAB1 | 2.5/0.13 um, 1 | 109 uA | half an M1 finger, M1 carries about 50 times this |
 | MREPLICABUF | 2.5/0.13 um, 1 | 54 uA | half an M5 finger, M5 carries about 130 times this |
 | MG2R | 6.92/0.26 um, 2 | 263 to 436 uA | VG2 replica, 1:2 with M2, 1.8 um^2 |
-| MTRIM01 to MTRIM35 | 8/1 um, 2 each | 12.5 uA each | trim units |
+| MTRIMBASE[20:0], MTRIM0[1:0], MTRIM1[3:0], MTRIM2[7:0] | 8/1 um, 2 each | 12.5 uA each | trim units |
 
 The replica currents against code are tabulated in lna_comp's notes. The code steps measured there are
 7.0 to 7.1 % of the middle current, and they are monotonic.
