@@ -11,10 +11,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LEAVES := lna_amp lna_comp lna_bias lna_buf
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := iip3 sparam noise power stab mismatch headroom
+CROSSING_BENCHES := iip3 sparam noise power stab headroom
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all help netlists run test pytest signoff trim datasheet clean kit
+.PHONY: all help netlists run test pytest signoff trim crossings datasheet clean kit
 
 all: run
 
@@ -23,6 +24,7 @@ help:
 	@echo "make netlists  netlist the xschem leaves into build/spice"
 	@echo "make test      run the Python tests, then signoff run on each configuration (about 3 minutes)"
 	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (about 2 minutes)"
+	@echo "make crossings run the benches at the six crossings of the ranges (about 15 minutes)"
 	@echo "make datasheet redraw the plots in doc/img from the last make test (seconds)"
 	@echo "make clean     remove build/ and the virtual environment"
 
@@ -78,6 +80,11 @@ test: pytest signoff
 
 trim: netlists $(VENV)/done
 	signoff sim signoff/lna.toml trim --corner tt
+
+# Run the benches once at the crossings of the supply, temperature and passive ranges
+crossings: netlists $(VENV)/done
+	-signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 2
+	@cat build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec/values.csv
 
 # Redraw the datasheet plots from the last sign-off run
 datasheet: $(VENV)/done
