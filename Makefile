@@ -83,8 +83,8 @@ trim: netlists $(VENV)/done
 
 # Run the benches once at the crossings of the supply, temperature and passive ranges
 crossings: netlists $(VENV)/done
-	-signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 2
-	@cat build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec/values.csv
+	@mkdir -p build
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 2 | tee build/crossings.log
 
 # Redraw the datasheet plots from the last sign-off run
 datasheet: $(VENV)/done
