@@ -96,3 +96,8 @@ and that drift is part of why the cancellation moves over the corners.
   `method=gear`. It uses the default trapezoidal method with reltol of 1e-6.
 - `compose` in an ngspice control block evaluates its list as one expression, so `95.9 -35.4` became
   60.5, and a negative margin read as positive. The headroom deck compares the margins one by one.
+- A `save` of a device's operating-point value in the control block, placed before `reset`, gives
+  one scalar after a transient, so the first try at a swing-wide Vdsat read zero. A `.save` line in
+  the netlist part keeps the whole waveform. The drawn core renumbers its devices, so the headroom
+  bench reads unloaded twins of the signal-path devices (bench/probes.spice), driven by the real
+  devices' terminal voltages.
