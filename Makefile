@@ -4,6 +4,8 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -14,13 +16,15 @@ BENCHES := iip3 sparam noise power stab mismatch headroom
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all help netlists run test pytest signoff trim datasheet clean kit
+.PHONY: all help netlists layout layout-image run test pytest signoff trim datasheet clean kit
 
 all: run
 
 help:
 	@echo "make           build the netlists and run every bench at tt (about 1 minute)"
 	@echo "make netlists  netlist the xschem leaves into build/spice"
+	@echo "make layout    draw lna_core in Magic into build/layout/lna_core.gds (seconds)"
+	@echo "make layout-image  redraw doc/img/lna_core_layout.png from that GDS (seconds)"
 	@echo "make test      run the Python tests, then signoff run on each configuration (about 3 minutes)"
 	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (about 2 minutes)"
 	@echo "make datasheet redraw the plots in doc/img from the last make test (seconds)"
@@ -54,6 +58,22 @@ build/spice/lna_buf.spice: build/xschem/lna_buf.spice
 
 netlists: build/spice/lna_core.spice build/spice/lna_buf.spice
 
+# Draw the core in Magic, then add the EXTBlock that Magic leaves off its rppd resistors.
+# Magic carries on after a Tcl error in a script read from its input, so the script is sourced
+# under catch to stop the build there.
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py | kit
+	@mkdir -p build/layout
+	echo 'if {[catch {source layout/lna_core.tcl} message]} {puts stderr "lna_core: $$message"; exit 1}' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	@grep '^lna_core:' build/layout/magic.log
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+layout: build/layout/lna_core.gds
+
+layout-image: build/layout/lna_core.gds
+	@mkdir -p doc/img
+	klayout -b -r scripts/plot_layout.py -rd gds=$< -rd layers=$(LAYERS) -rd png=doc/img/lna_core_layout.png
+
 # Run every bench at typical and print the table
 run: netlists $(VENV)/done
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt
@@ -62,7 +82,7 @@ run: netlists $(VENV)/done
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists $(VENV)/done
+signoff: netlists layout $(VENV)/done
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

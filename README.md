@@ -24,8 +24,8 @@ VSS ────LLLL─── S ──┘                                       
 ```
 
 Lg, Ls and Ld are lumped models with a Q of 10 at 2.35 GHz (netlist/ind_q10.spice) and sit outside
-the core, as do the 200 fF mixer load and, until the core is drawn, the estimated wire loads of 30 fF
-on OUT and 15 fF on G and S.
+the core, as do the 200 fF mixer load and, until signoff/lna.toml simulates the extracted core, the
+estimated wire loads of 30 fF on OUT and 15 fF on G and S.
 
 ## Ports
 
@@ -44,9 +44,9 @@ testbench applies it at every corner.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from one run of
-`signoff run signoff/lna.toml` over the five corners (tt; ss at 1.08 V and 105 C or -40 C; ff at
-1.32 V and 105 C or -40 C, with the matching passive corners). The worst value over the corners is
+Every figure below comes from the schematic netlists (signoff/lna.toml does not simulate the drawn
+core yet), from one run of `signoff run signoff/lna.toml` over the five corners (tt; ss at 1.08 V
+and 105 C or -40 C; ff at 1.32 V and 105 C or -40 C, with the matching passive corners). The worst value over the corners is
 given, with the corner where it fell. The trim code is 3 bits, and code 7 was chosen at tt.
 
 | Row | Specification's limit | Worst | Corner | Status |
@@ -89,7 +89,9 @@ make test     # runs the Python tests, then signoff run on each configuration in
 | Target | What it does | Time |
 |---|---|---|
 | `make` | the netlists and every bench at tt, with the results table | about 1 minute |
-| `make test` | pytest on tests/, then `signoff run signoff/lna.toml` | about 3 minutes |
+| `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | about 3 minutes |
+| `make layout` | draws lna_core in Magic into build/layout/lna_core.gds | seconds |
+| `make layout-image` | redraws doc/img/lna_core_layout.png from that GDS | seconds |
 | `make trim` | sweeps the 8 codes at tt, writes doc/trim_search.csv and netlist/trim_code.spice | about 2 minutes |
 | `make datasheet` | redraws the plots in doc/img from the last `make test` | seconds |
 | `make help` | lists the targets | |
@@ -104,9 +106,10 @@ mismatch).
 |---|---|
 | xschem/ | the leaf schematics lna_amp, lna_comp, lna_bias and lna_buf |
 | netlist/ | lna_core, lna_top, the inductor model and the trim code |
+| layout/ | the Magic script that draws lna_core, and the EXTBlock step for its rppd resistors |
 | bench/ | one ngspice testbench per measurement, with its post-processing script |
 | python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| scripts/ | the generator of the lna_bias sheet and of the datasheet plots |
+| signoff/ | the sign-off configurations of the LNA and of the drawn core, the locked limits and the list of open items |
+| scripts/ | the generator of the lna_bias sheet, of the datasheet plots and of the layout image |
 | doc/ | the datasheet, design notes, the review table, failure notes, the trim search and the CI time |

@@ -5,8 +5,8 @@ IHP SG13G2 and one supply. A post-IM3 compensator at its output cancels part of 
 intermodulation, and a 3-bit trim sets the compensator current. You feed it a PTAT reference current,
 an enable and the trim code, and you load OUT with the mixer.
 
-Every figure on this page comes from the schematic netlists, since the core is not drawn yet, and from
-the run named beside it. No figure comes from the model or from an extracted layout yet.
+The electrical figures on this page come from the schematic netlists and from the run named beside
+them, since signoff/lna.toml does not simulate the drawn core yet. No figure comes from the model yet.
 
 ## Operating conditions
 
@@ -63,9 +63,34 @@ runs the two-tone bench at tt for every code and keeps the codes whose IM3 slope
 
 IIP3 against code at tt, from doc/trim_search.csv (`make trim`).
 
+## Layout
+
+![Layout of lna_core](img/lna_core_layout.png)
+
+The core is drawn by layout/lna_core.tcl in Magic (`make layout`) inside its own VSS and VDD rings. The
+amplifier with CIN and CEX is on the left, the compensator with CC1, CC2 and CDIV in the middle, and
+the bias with the trim array at the lower right. The 35 trim units sit common-centroid in a 7 by 5
+array inside a ring of dummies. The figures below come from `signoff run signoff/lna_core.toml`, which
+checks the core on its own at the five corners.
+
+| Check | Result |
+|---|---|
+| Size | 199 by 199 um (39,601 um2) |
+| DRC, the kit's KLayout deck | no violation (density and antenna rules are not run) |
+| LVS, Magic and netgen | 84 devices and 11 ports match |
+| Extracted wiring capacitance | 862 fF in all, of which 35 fF touch OUT, 11 fF G and 41 fF S |
+| Compensator current, code 7 over code 0 | 1.547 (ss_hot) to 1.576 (ss_cold), 1.567 at tt, against 1.50 to 1.65 |
+
+The compensator current in the last row is the rise of the supply current over its value with EN low,
+with OUT fed from its own source, so that M1's current stays out (bench/trim_span.spice). Its bounds
+lie 3 to 5 % outside the schematic's spread over the corners. With the bit-2 group cut off from its
+switch the ratio falls to about 1.25, and tests/faults/layout_bit2_drain_via.patch checks that the row
+and LVS both catch that.
+
 ## Not yet covered
 
-The core is not drawn, so no figure comes from an extracted layout. The Verilog-A model and its map of
-IIP3 over the supply and temperature grid are not built, so the model rows and the mismatch carried to
-IIP3 are missing. The plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the files of
+signoff/lna.toml does not simulate the extracted core yet, so the electrical figures above are still
+those of the schematic with estimated wire loads. The Verilog-A model and its map of IIP3 over the
+supply and temperature grid are not built, so the model rows and the mismatch carried to IIP3 are
+missing. The plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the files of
 the last `make test`.
