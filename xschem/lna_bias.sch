@@ -58,6 +58,12 @@ C {lab_pin.sym} 520 -270 0 1 {name=l22 lab=PTRIM}
 C {lab_pin.sym} 480 -300 0 0 {name=l23 lab=PTRIM}
 C {lab_pin.sym} 520 -300 0 1 {name=l24 lab=VDD}
 T {unit fingers, 50 uA} 480 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MTRIMOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 -330 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 770 -270 0 1 {name=l26 lab=PTRIM}
+C {lab_pin.sym} 730 -300 0 0 {name=l27 lab=EN}
+C {lab_pin.sym} 770 -300 0 1 {name=l28 lab=VDD}
+T {minimum, static} 730 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 -500 0 0 {name=CPBIAS model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -530 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 250 -470 0 1 {name=l30 lab=PBIAS}
