@@ -2,6 +2,8 @@
 
 .include fixture.spice
 
+* Code 5 is the highest code that the trim search may choose
+.param code=5
 .param en=1
 
 * Enable through 1 k
@@ -13,11 +15,20 @@ rsource rfin 0 50
 rload rfout 0 50
 
 .control
-save @n.xtop.xcore.xcomp.xm2.nsg13_lv_nmos[ids] @n.xtop.xcore.xcomp.xm3.nsg13_lv_nmos[ids] @n.xtop.xcore.xcomp.xm2.nsg13_lv_nmos[vth]
-op
+save i(vdd) @n.xtop.xcore.xcomp.xm2.nsg13_lv_nmos[vth]
 
-* Report the current of M2 and M3 together, and M2's threshold
-let icomp_ua = 1e6*(@n.xtop.xcore.xcomp.xm2.nsg13_lv_nmos[ids] + @n.xtop.xcore.xcomp.xm3.nsg13_lv_nmos[ids])
+* Read the supply with the compensator on, then off, in one sample
+op
+let supply_on = -i(vdd)
 let vth_m2_mv = 1000*@n.xtop.xcore.xcomp.xm2.nsg13_lv_nmos[vth]
+alterparam en=0
+reset
+op
+let supply_off = -i(vdd)
+
+* Take the compensator current as the supply step that EN makes. It holds M2, M3 and the
+* trimmed VG2 replica with its feed, and needs no device name, so it survives extraction.
+let icomp_ua = 1e6*(op1.supply_on - supply_off)
+let vth_m2_mv = op1.vth_m2_mv
 print icomp_ua vth_m2_mv
 .endc

@@ -10,9 +10,10 @@ root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "python"))
 
 from lna_measure import MeasurementError
-from lna_measure.iip3 import POWERS_DBM, file_amplitudes, state_result
+from lna_measure.iip3 import POWERS_DBM, file_phasors, im3_phase_shift_deg, state_result
 
 SLOPE_WINDOW = (2.7, 3.3)
+PHASE_TURN_MAX_DEG = 30.0
 CODES = range(8)
 folder = Path(os.environ["SIGNOFF_DIR"])
 
@@ -37,41 +38,45 @@ def simulate(code):
 
 
 def evaluate(run):
-    """IIP3 and slopes with the compensator on at one code."""
-    on = {power: file_amplitudes(run / f"on_m{-power:.0f}.txt") for power in POWERS_DBM}
-    return state_result(on)
+    """IIP3, slopes and the turn of the IM3 phase with the compensator on at one code."""
+    on = {power: file_phasors(run / f"on_m{-power:.0f}.txt") for power in POWERS_DBM}
+    return state_result({power: abs(value) for power, value in on.items()}), im3_phase_shift_deg(on)
 
 
-# Run the codes side by side, one ngspice thread each
-workers = min(len(CODES), os.cpu_count() or 1)
+# Run two codes at a time by default, one ngspice thread each, since the machine is shared
+workers = int(os.environ.get("TRIM_WORKERS", "2"))
 print(f"trim_search: simulating {len(CODES)} codes on {workers} workers", file=sys.stderr)
 with concurrent.futures.ThreadPoolExecutor(workers) as pool:
     runs = list(pool.map(simulate, CODES))
 
-# Judge each code by the slope rule, then by IIP3
+# Judge each code by the slope rule and the phase turn, then by IIP3
+# A turn of the IM3 phase between the two powers means a higher order has taken over near a null,
+# where the code that cancels at one power misses at the other.
 rows = []
 for code, run in zip(CODES, runs):
     try:
-        result = evaluate(run)
+        result, turn = evaluate(run)
     except MeasurementError as error:
         raise SystemExit(f"trim_search: code {code}: {error}")
     slopes = (result.slope, *result.product_slopes)
-    accepted = all(SLOPE_WINDOW[0] <= slope <= SLOPE_WINDOW[1] for slope in slopes)
-    rows.append((code, result.iip3_dbm, *result.product_slopes, accepted))
+    accepted = (all(SLOPE_WINDOW[0] <= slope <= SLOPE_WINDOW[1] for slope in slopes)
+                and turn <= PHASE_TURN_MAX_DEG)
+    rows.append((code, result.iip3_dbm, *result.product_slopes, turn, accepted))
     print(f"code {code}: IIP3 {result.iip3_dbm:.2f} dBm, slopes {slopes[1]:.2f} {slopes[2]:.2f}, "
-          f"{'accepted' if accepted else 'rejected'}", file=sys.stderr)
+          f"phase turn {turn:.1f} deg, {'accepted' if accepted else 'rejected'}", file=sys.stderr)
 
 candidates = [row for row in rows if row[-1]]
 if not candidates:
-    raise SystemExit("trim_search: no code keeps both IM3 slopes within 2.7 to 3.3")
+    raise SystemExit("trim_search: no code keeps both IM3 slopes within 2.7 to 3.3 and its IM3 phase "
+                     f"within {PHASE_TURN_MAX_DEG:g} degrees")
 chosen = max(candidates, key=lambda row: row[1])[0]
 
 # Write the table and the chosen code
 corner = os.environ["SIGNOFF_CORNER"]
 lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from the schematic",
-         "code,iip3_dbm,slope_lower,slope_upper,accepted"]
-lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{'yes' if accepted else 'no'}"
-          for code, iip3, lower, upper, accepted in rows]
+         "code,iip3_dbm,slope_lower,slope_upper,phase_turn_deg,accepted"]
+lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{turn:.1f},{'yes' if accepted else 'no'}"
+          for code, iip3, lower, upper, turn, accepted in rows]
 (root / "doc" / "trim_search.csv").write_text("\n".join(lines) + "\n")
 (root / "netlist" / "trim_code.spice").write_text(
     "* Trim code chosen at typical\n\n"

@@ -9,14 +9,16 @@ from pathlib import Path
 P = dict(
     ref_w="14u", ref_ng=7,            # IREF diode, 7 fingers of 2u/1u
     feed_w="10u", feed_ng=5,          # 5/7 of IREF into the main PMOS diode
-    feedtrim_w="14.1u", feedtrim_ng=7,  # trim PMOS diode feed, sets I_nom
+    feedtrim_w="22.4u", feedtrim_ng=8,  # trim PMOS diode feed, sets I_nom
     unit_w="8u", unit_l="1u", unit_ng=2,
     pdiode_w="32u", pdiode_ng=8,      # 4 units
     ptrim_w="32u", ptrim_ng=8,        # 4 units
     srcb1_w="87.4u", srcb1_ng=22,
     srcbuf_w="42.5u", srcbuf_ng=11,
     repb1_w="2.5u", repbuf_w="2.5u",
-    g2r_w="6.92u", g2r_l="0.26u", g2r_ng=2,
+    g2r_w="10.4u", g2r_l="0.35u", g2r_ng=4,
+    srcb3_w="92u", srcb3_ng=23,
+    b3r_w="12.5u", b3r_l="0.5u", b3r_ng=3,
     sw_w="2u",                        # per unit of the group
 )
 # Take size overrides as NAME=VALUE
@@ -72,7 +74,7 @@ note(-400, -560, "LNA bias mirror and trim array")
 note(-400, -520, "Drawn by scripts/draw_lna_bias.py, which is the source of this sheet")
 note(-20, -200, "reference and feeds")
 note(980, -440, "VB1 and VBUF replicas")
-note(1480, -440, "VG2 replica, VB3 filter, clamps")
+note(1480, -440, "VG2 and sink replicas, VB3 filter, clamps")
 note(2480, -440, "enable and trim inverters")
 note(-20, 880, "group switches")
 note(-20, 1280, "trim units, 21 base, then 2, 4 and 8")
@@ -89,7 +91,7 @@ mos("n", "MREF", 0, 0, "IREF", "IREF", "VSS", "VSS", P["ref_w"], "1u", P["ref_ng
 mos("n", "MFEED", 250, 0, "PBIAS", "IREF", "VSS", "VSS", P["feed_w"], "1u", P["feed_ng"],
     "feeds PBIAS, 40 uA")
 mos("n", "MFEEDTRIM", 500, 0, "PTRIM", "IREF", "ENABLESOURCE", "VSS", P["feedtrim_w"], "1u",
-    P["feedtrim_ng"], "feeds PTRIM, 50 uA")
+    P["feedtrim_ng"], "feeds PTRIM, 80 uA")
 mos("n", "MENABLE", 500, 200, "ENABLESOURCE", "EN", "VSS", "VSS", "4u", "0.13u", 2, "wide, 6 mV drop")
 
 # PMOS diodes
@@ -115,10 +117,14 @@ cap("CBUF", 1250, 200, "VBUF", "VSS", "26u", "26u", "1 pF")
 
 # VG2 replica, VB3 filter and clamps
 mos("n", "MG2R", 1500, 0, "VG2", "VG2", "VSS", "VSS", P["g2r_w"], P["g2r_l"], P["g2r_ng"],
-    "M2 replica 1:2, 1.8 um2")
+    "M2 replica 1:1, 3.6 um2 for mismatch")
 cap("CG2", 1500, 200, "VG2", "VSS", "20u", "20u", "0.6 pF")
 mos("n", "MCLAMPG2", 1750, 0, "VG2", "ENB", "VSS", "VSS", "1u", "0.13u", 1, "minimum, static")
-res("RB3", 2000, -300, "VG2", "VB3", "0.5u", "40u", "21 kohm")
+mos("p", "MSOURCEB3", 1750, -300, "VB3R", "PBIAS", "VDD", "VDD", P["srcb3_w"], P["unit_l"], P["srcb3_ng"],
+    "130 uA, untrimmed")
+mos("n", "MB3R", 1750, -600, "VB3R", "VB3R", "VSS", "VSS", P["b3r_w"], P["b3r_l"], P["b3r_ng"],
+    "sink replica 1:8, low overdrive for headroom at source3")
+res("RB3", 2000, -300, "VB3R", "VB3", "0.5u", "40u", "21 kohm")
 cap("CB3", 2000, 0, "VB3", "VSS", "26u", "26u", "1 pF, 8 MHz pole")
 mos("n", "MCLAMPB3", 2250, 0, "VB3", "ENB", "VSS", "VSS", "1u", "0.13u", 1, "minimum, static")
 
@@ -142,7 +148,7 @@ for index, net in enumerate(members):
     x = 250 * (index % 12)
     y = 1400 + 300 * (index // 12)
     mos("p", f"MTRIM{index + 1:02d}", x, y, net, "PTRIM", "VDD", "VDD", P["unit_w"], P["unit_l"],
-        P["unit_ng"], "unit, 12.5 uA")
+        P["unit_ng"], "unit, 20 uA")
 
 # Write the sheet beside the others
 path = Path(__file__).resolve().parent.parent / "xschem" / "lna_bias.sch"

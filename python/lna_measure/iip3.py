@@ -59,8 +59,8 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1]
 
 
-def bin_amplitudes(time, value):
-    """Return peak amplitudes (V) at FREQUENCIES_HZ over the 5 to 15 ns window."""
+def bin_phasors(time, value):
+    """Return complex peak amplitudes (V) at FREQUENCIES_HZ over the 5 to 15 ns window."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -81,15 +81,50 @@ def bin_amplitudes(time, value):
     spectrum = np.fft.rfft(np.interp(grid, time, value)) * 2 / SAMPLES
 
     bins = np.rint(FREQUENCIES_HZ * STEP_S * SAMPLES).astype(int)
-    return np.abs(spectrum[bins])
+    return spectrum[bins]
+
+
+def bin_amplitudes(time, value):
+    """Return peak amplitudes (V) at FREQUENCIES_HZ over the 5 to 15 ns window."""
+    return np.abs(bin_phasors(time, value))
+
+
+def file_phasors(path):
+    time, value = read_wrdata(path)
+    try:
+        return bin_phasors(time, value)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
 
 
 def file_amplitudes(path):
-    time, value = read_wrdata(path)
-    try:
-        return bin_amplitudes(time, value)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return np.abs(file_phasors(path))
+
+
+def im3_phases_deg(phasors):
+    """Phase of each IM3 product against the cube of the tones (2 phi1 - phi2), lower then upper."""
+    phasors = np.asarray(phasors)
+    if phasors.shape != FREQUENCIES_HZ.shape or not np.all(np.isfinite(phasors)):
+        raise MeasurementError(f"need {FREQUENCIES_HZ.size} finite phasors, got {phasors}")
+    if not np.all(np.abs(phasors) > 0):
+        raise MeasurementError("a tone or product is zero, so its phase is undefined")
+
+    # Take each product's phase less twice its near tone's and plus the far tone's
+    angle = np.angle(phasors)
+    lower = angle[LOWER_IM3] - 2 * angle[LOWER_TONE] + angle[UPPER_TONE]
+    upper = angle[UPPER_IM3] - 2 * angle[UPPER_TONE] + angle[LOWER_TONE]
+    return tuple(float(np.degrees(np.angle(np.exp(1j * value)))) for value in (lower, upper))
+
+
+def im3_phase_shift_deg(phasors_by_power):
+    """Return the larger turn of the two IM3 phases from the lower to the higher power, in degrees."""
+    if len(phasors_by_power) != 2:
+        raise MeasurementError(f"need two input powers, got {sorted(phasors_by_power)}")
+    low, high = (im3_phases_deg(phasors_by_power[power]) for power in sorted(phasors_by_power))
+
+    # Wrap each turn into -180 to 180 degrees before taking the worse product
+    turns = [abs((b - a + 180) % 360 - 180) for a, b in zip(low, high)]
+    return max(turns)
 
 
 def decibels(amplitudes):
