@@ -14,7 +14,7 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=9.3e-6 l=9.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=gate2}
-T {130 fF, k = 0.58 with CDIV
+T {130 fF, k = 0.54 with CDIV
 and M2. Set at ff_cold and
 code 0 for 50 mV of overdrive
 at the -24 dBm trough} -20 50 0 0 0.2 0.2 {}

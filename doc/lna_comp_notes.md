@@ -1,6 +1,6 @@
 # lna_comp
 
-The compensator puts about 58 % of OUT on the gate of M2 through CC1, against CDIV and M2's own gate
+The compensator puts about 54 % of OUT on the gate of M2 through CC1, against CDIV and M2's own gate
 capacitance. M2 is a common-source stage with RL2 to VDD, and M3 follows M2's drain. M3 returns M2's
 third-order current to OUT through RD and CC2. The return path is mostly capacitive because the
 amplifier's own IM3 at OUT lags the cube of the tones by 110 to 130 degrees, so CC2 carries the
