@@ -7,7 +7,7 @@ E {}
 T {LNA bias mirror and trim array} -400 -560 0 0 0.2 0.2 {}
 T {reference and feeds} -20 -200 0 0 0.2 0.2 {}
 T {VB1 and VBUF replicas} 980 -440 0 0 0.2 0.2 {}
-T {VG2 replica, VB3 filter, clamps} 1480 -440 0 0 0.2 0.2 {}
+T {VG2 and sink replicas, VB3 filter, clamps} 1480 -440 0 0 0.2 0.2 {}
 T {enable and trim inverters} 2480 -440 0 0 0.2 0.2 {}
 T {group switches} -20 880 0 0 0.2 0.2 {}
 T {trim units, one vectored instance a group, each unit a separate device} -20 1280 0 0 0.2 0.2 {}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 270 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 230 0 0 0 {name=l7 lab=IREF}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=VSS}
 T {feeds PBIAS, 40 uA} 230 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MFEEDTRIM l=1u w=14.1u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MFEEDTRIM l=1u w=22.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=PTRIM}
 C {lab_pin.sym} 520 30 0 1 {name=l10 lab=ENABLESOURCE}
 C {lab_pin.sym} 480 0 0 0 {name=l11 lab=IREF}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=VSS}
-T {feeds PTRIM, 50 uA} 480 45 0 0 0.2 0.2 {}
+T {feeds PTRIM, 80 uA} 480 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENABLE l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l13 lab=ENABLESOURCE}
 C {lab_pin.sym} 520 230 0 1 {name=l14 lab=VSS}
@@ -104,12 +104,12 @@ C {sg13g2_pr/cap_cmim.sym} 1250 200 0 0 {name=CBUF model=cap_cmim w=26u l=26u m=
 C {lab_pin.sym} 1250 170 0 1 {name=l51 lab=VBUF}
 C {lab_pin.sym} 1250 230 0 1 {name=l52 lab=VSS}
 T {1 pF} 1230 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MG2R l=0.26u w=6.92u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MG2R l=0.35u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l53 lab=VG2}
 C {lab_pin.sym} 1520 30 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1480 0 0 0 {name=l55 lab=VG2}
 C {lab_pin.sym} 1520 0 0 1 {name=l56 lab=VSS}
-T {M2 replica 1:2, 1.8 um2} 1480 45 0 0 0.2 0.2 {}
+T {M2 replica 1:1, 3.6 um2 for mismatch} 1480 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=CG2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l57 lab=VG2}
 C {lab_pin.sym} 1500 230 0 1 {name=l58 lab=VSS}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1730 0 0 0 {name=l61 lab=ENB}
 C {lab_pin.sym} 1770 0 0 1 {name=l62 lab=VSS}
 T {minimum, static} 1730 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RB3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 -330 0 1 {name=l63 lab=VG2}
+C {lab_pin.sym} 2000 -330 0 1 {name=l63 lab=VB3R}
 C {lab_pin.sym} 2000 -270 0 1 {name=l64 lab=VB3}
 T {21 kohm} 1980 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CB3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
@@ -212,25 +212,38 @@ C {lab_pin.sym} 20 1430 0 1 {name=l301 lab=BASE}
 C {lab_pin.sym} -20 1400 0 0 {name=l302 lab=PTRIM}
 C {lab_pin.sym} 20 1400 0 1 {name=l303 lab=VDD}
 T {21 base units, on with EN,
-12.5 uA each} -20 1445 0 0 0.2 0.2 {}
+about 19 uA each} -20 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MTRIM0[1:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l304 lab=VDD}
 C {lab_pin.sym} 320 1430 0 1 {name=l305 lab=GROUP0}
 C {lab_pin.sym} 280 1400 0 0 {name=l306 lab=PTRIM}
 C {lab_pin.sym} 320 1400 0 1 {name=l307 lab=VDD}
 T {bit 0, 2 units,
-12.5 uA each} 280 1445 0 0 0.2 0.2 {}
+about 19 uA each} 280 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MTRIM1[3:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l308 lab=VDD}
 C {lab_pin.sym} 620 1430 0 1 {name=l309 lab=GROUP1}
 C {lab_pin.sym} 580 1400 0 0 {name=l310 lab=PTRIM}
 C {lab_pin.sym} 620 1400 0 1 {name=l311 lab=VDD}
 T {bit 1, 4 units,
-12.5 uA each} 580 1445 0 0 0.2 0.2 {}
+about 19 uA each} 580 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MTRIM2[7:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l312 lab=VDD}
 C {lab_pin.sym} 920 1430 0 1 {name=l313 lab=GROUP2}
 C {lab_pin.sym} 880 1400 0 0 {name=l314 lab=PTRIM}
 C {lab_pin.sym} 920 1400 0 1 {name=l315 lab=VDD}
 T {bit 2, 8 units,
-12.5 uA each} 880 1445 0 0 0.2 0.2 {}
+about 19 uA each} 880 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=MSOURCEB3 l=1u w=92u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -330 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 1770 -270 0 1 {name=l401 lab=VB3R}
+C {lab_pin.sym} 1730 -300 0 0 {name=l402 lab=PBIAS}
+C {lab_pin.sym} 1770 -300 0 1 {name=l403 lab=VDD}
+T {130 uA, untrimmed} 1730 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -600 0 0 {name=MB3R l=0.5u w=12.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -630 0 1 {name=l404 lab=VB3R}
+C {lab_pin.sym} 1770 -570 0 1 {name=l405 lab=VSS}
+C {lab_pin.sym} 1730 -600 0 0 {name=l406 lab=VB3R}
+C {lab_pin.sym} 1770 -600 0 1 {name=l407 lab=VSS}
+T {sink replica 1:8, low overdrive
+for headroom at source3} 1730 -555 0 0 0.2 0.2 {}
