@@ -6,11 +6,11 @@
 .subckt lna_top RFIN RFOUT OUT IREF EN T2 T1 T0 VDD VSS
 
 * Input match and degeneration
-xlg RFIN G ind_q10 l=3n
+xlg RFIN G ind_q10 l=4.65n
 xls S VSS ind_q10 l=1.1n
 
-* Output tank, about 0.55 pF on OUT
-xld OUT VDD ind_q10 l=8n
+* Output tank, about 1.3 pF on OUT
+xld OUT VDD ind_q10 l=3.5n
 
 * Mixer input
 cmixer OUT VSS 200f

@@ -13,9 +13,9 @@ P = dict(
     unit_w="8u", unit_l="1u", unit_ng=2,
     pdiode_w="32u", pdiode_ng=8,      # 4 units
     ptrim_w="32u", ptrim_ng=8,        # 4 units
-    srcb1_w="87.4u", srcb1_ng=22,
+    srcb1_w="94u", srcb1_ng=24,
     srcbuf_w="42.5u", srcbuf_ng=11,
-    repb1_w="2.5u", repbuf_w="2.5u",
+    repb1_w="2.5u", repbuf_w="4u",
     g2r_w="6.92u", g2r_l="0.26u", g2r_ng=2,
     sw_w="2u",                        # per unit of the group
 )
@@ -110,7 +110,7 @@ cap("CB1", 1000, 200, "VB1", "VSS", "26u", "26u", "1 pF")
 mos("p", "MSOURCEBUF", 1250, -300, "VBUF", "PBIAS", "VDD", "VDD", P["srcbuf_w"], P["unit_l"],
     P["srcbuf_ng"], "trimmed for 7 mA in M5")
 mos("n", "MREPLICABUF", 1250, 0, "VBUF", "VBUF", "VSS", "VSS", P["repbuf_w"], "0.13u", 1,
-    "half an M5 finger, about 1:130")
+    "one M5 finger, 1:128")
 cap("CBUF", 1250, 200, "VBUF", "VSS", "26u", "26u", "1 pF")
 
 # VG2 replica, VB3 filter and clamps

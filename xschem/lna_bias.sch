@@ -73,7 +73,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 -500 0 0 {name=CPTRIM model=cap_cmim w=20u l=20u 
 C {lab_pin.sym} 500 -530 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 500 -470 0 1 {name=l32 lab=PTRIM}
 T {0.6 pF to VDD} 480 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MSOURCEB1 l=1u w=87.4u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MSOURCEB1 l=1u w=94u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1020 -270 0 1 {name=l34 lab=VB1}
 C {lab_pin.sym} 980 -300 0 0 {name=l35 lab=PBIAS}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 1270 -270 0 1 {name=l44 lab=VBUF}
 C {lab_pin.sym} 1230 -300 0 0 {name=l45 lab=PBIAS}
 C {lab_pin.sym} 1270 -300 0 1 {name=l46 lab=VDD}
 T {trimmed for 7 mA in M5} 1230 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=MREPLICABUF l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=MREPLICABUF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 1 {name=l47 lab=VBUF}
 C {lab_pin.sym} 1270 30 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 1230 0 0 0 {name=l49 lab=VBUF}
 C {lab_pin.sym} 1270 0 0 1 {name=l50 lab=VSS}
-T {half an M5 finger, about 1:130} 1230 45 0 0 0.2 0.2 {}
+T {one M5 finger, 1:128} 1230 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 200 0 0 {name=CBUF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 170 0 1 {name=l51 lab=VBUF}
 C {lab_pin.sym} 1250 230 0 1 {name=l52 lab=VSS}

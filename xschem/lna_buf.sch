@@ -10,19 +10,37 @@ C {iopin.sym} -300 -180 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=VBUF}
 C {iopin.sym} -300 -100 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -60 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M4 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M4 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -100 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} 120 -130 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=SOURCE}
-C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VSS}
-T {follower, 1/gm near 20 ohm} 140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M5 l=0.13u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 50 0 0 {name=l5 lab=VBUF}
-C {lab_pin.sym} 120 20 0 1 {name=l6 lab=SOURCE}
-C {lab_pin.sym} 120 80 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 120 50 0 1 {name=l8 lab=VSS}
-T {7 mA sink, wide for headroom at ss 105 C} 140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -40 0 0 {name=COUT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -70 0 1 {name=l9 lab=SOURCE}
-C {lab_pin.sym} 300 -10 0 1 {name=l10 lab=RFOUT}
-T {5.4 pF, 13 ohm at 2.35 GHz} 320 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=SOURCE}
+T {body on its source, no body effect,
+1/gm near 18 ohm. A wider M4 feeds more
+of its own distortion back into OUT} 250 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1000 -150 0 0 {name=DISOLATION model=isolbox l=28u w=14u spiceprefix=X}
+C {lab_pin.sym} 1000 -210 0 1 {name=l11 lab=SOURCE}
+C {lab_pin.sym} 1000 -150 0 1 {name=l12 lab=SOURCE}
+C {lab_pin.sym} 1000 -90 0 1 {name=l13 lab=VSS}
+T {M4's isolated p-well. The deep n-well is
+tied to the p-well: at VDD, ngspice found a
+false operating point in the kit's p-well
+diode model, with 12 mA through it} 1130 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M5 l=0.13u w=512u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 100 0 0 {name=l5 lab=VBUF}
+C {lab_pin.sym} 120 70 0 1 {name=l6 lab=SOURCE}
+C {lab_pin.sym} 120 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 120 100 0 1 {name=l8 lab=VSS}
+T {7 mA in 4 um fingers, one per replica finger.
+Wide for 50 mV of headroom at the trough
+of SOURCE at ss 105 C} 250 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=COUT model=cap_cmim w=90u l=90u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 70 0 1 {name=l9 lab=SOURCE}
+C {lab_pin.sym} 1000 130 0 1 {name=l10 lab=RFOUT}
+T {12 pF, 6 ohm at 2.35 GHz} 1130 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CSINK model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 1 {name=l14 lab=VBUF}
+C {lab_pin.sym} 1000 330 0 1 {name=l15 lab=VSS}
+T {5.4 pF on M5's gate. Without it SOURCE
+moved VBUF through M5's Cgd, and M5 loaded
+SOURCE like a resistor: 0.8 dB less S21} 1130 310 0 0 0.2 0.2 {}
