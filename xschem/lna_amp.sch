@@ -19,8 +19,8 @@ near 4.7 nH with the smaller Cex} -50 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -120 0 0 {name=RBIAS w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -150 0 1 {name=l3 lab=VB1}
 C {lab_pin.sym} -100 -90 0 1 {name=l4 lab=GATE}
-T {30 k. Keep it large: the gate must
-float at 100 MHz, or IM3 rises 10 dB} 30 -130 0 0 0.2 0.2 {}
+T {30 k. Keep it large: the gate must float
+at 100 MHz, or IM3 rises by up to 7 dB} 30 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 lab=GATE}
 C {lab_pin.sym} 120 70 0 1 {name=l6 lab=CASC}
