@@ -2,52 +2,62 @@
 
 # Device sizes as on the sheets, in um: total w, l and fingers of a MOSFET, w and l of a resistor or
 # capacitor. LVS compares them with build/spice/lna_core.spice within 1 %, so a resize on a sheet
-# needs the same edit here.
+# needs the same edit here. Every trim unit takes the MTRIM entry.
 array set size {
-    M1          {120 0.13 24}
-    M1C         {120 0.13 24}
-    CIN         {45 45}
-    CEX         {30 30}
-    RBIAS       {0.5 60}
-    RP          {2 2}
-    MREPLICAB1  {2.5 0.13 1}
-    CB1         {26 26}
-    M2          {13.84 0.26 4}
-    MG2R        {6.92 0.26 2}
-    MSINK       {13.84 0.26 4}
-    M3          {100 0.3 20}
-    MOFF2       {40 0.13 8}
-    RL2         {1 15}
-    RD          {1 30}
-    RG2         {0.5 4}
-    CC1         {24 24}
-    CDIV        {5 5}
-    CC2         {7 7}
-    CG2         {20 20}
-    MTRIM       {8 1 2}
-    MPTRIMDIODE {32 1 8}
-    MTRIMOFF    {1 0.13 1}
-    MSWITCHBASE {42 0.13 21}
-    MSWITCH0    {4 0.13 2}
-    MSWITCH1    {8 0.13 4}
-    MSWITCH2    {16 0.13 8}
-    MREF        {14 1 7}
-    MFEED       {10 1 5}
-    MFEEDTRIM   {14.1 1 7}
-    MENABLE     {4 0.13 2}
-    MREPLICABUF {2.5 0.13 1}
-    MPDIODE     {32 1 8}
-    MSOURCEB1   {87.4 1 22}
-    MSOURCEBUF  {42.5 1 11}
-    CPBIAS      {20 20}
-    CPTRIM      {20 20}
-    CBUF        {26 26}
-    CB3         {26 26}
-    RB3         {0.5 40}
-    MCLAMPG2    {1 0.13 1}
-    MCLAMPB3    {1 0.13 1}
-    INVERTERP   {1 0.13 1}
-    INVERTERN   {0.5 0.13 1}
+    M1             {120 0.13 24}
+    M1C            {240 0.13 48}
+    CIN            {63 63}
+    CEX            {24 24}
+    CTANK          {23.7 23.7}
+    RBIAS          {0.5 60}
+    RPHIGH         {4 1.2}
+    RPSIL          {0.5 40}
+    RCASCODETOP    {0.5 40}
+    RCASCODEBOTTOM {0.5 60}
+    MCASCODEDIODE1 {1 0.13 1}
+    MCASCODEDIODE2 {1 0.13 1}
+    CCASCODE       {50 50}
+    MREPLICAB1     {2.5 0.13 1}
+    CB1            {26 26}
+    M2             {10.4 0.35 4}
+    MG2R           {10.4 0.35 4}
+    MSINK          {100 0.5 20}
+    M3             {150 0.5 30}
+    MOFF2          {40 0.13 8}
+    MOFF3          {20 0.13 4}
+    RL2            {1 32}
+    RD             {1 30}
+    RG2            {0.5 4}
+    CC1            {9.3 9.3}
+    CDIV           {7 7}
+    CC2            {8.8 8.8}
+    CG2            {20 20}
+    MTRIM          {8 1 2}
+    MPTRIMDIODE    {32 1 8}
+    MTRIMOFF       {1 0.13 1}
+    MSWITCHBASE    {42 0.13 21}
+    MSWITCH0       {4 0.13 2}
+    MSWITCH1       {8 0.13 4}
+    MSWITCH2       {16 0.13 8}
+    MREF           {14 1 7}
+    MFEED          {10 1 5}
+    MFEEDTRIM      {22.4 1 8}
+    MENABLE        {4 0.13 2}
+    MREPLICABUF    {4 0.13 1}
+    MPDIODE        {32 1 8}
+    MSOURCEB1      {94 1 24}
+    MSOURCEBUF     {42.5 1 11}
+    MSOURCEB3      {92 1 23}
+    MB3R           {12.5 0.5 3}
+    CPBIAS         {20 20}
+    CPTRIM         {20 20}
+    CBUF           {26 26}
+    CB3            {26 26}
+    RB3            {0.5 40}
+    MCLAMPG2       {1 0.13 1}
+    MCLAMPB3       {1 0.13 1}
+    INVERTERP      {1 0.13 1}
+    INVERTERN      {0.5 0.13 1}
 }
 
 # Start the cell
@@ -59,6 +69,14 @@ puts "lna_core: drawing"
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+# Paint a vertical or horizontal wire between two points, in either order
+proc vline {layer x ya yb {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {min($ya, $yb) - $half}] [expr {$x + $half}] [expr {max($ya, $yb) + $half}]
+}
+proc hline {layer y xa xb {half 0.2}} {
+    rect $layer [expr {min($xa, $xb) - $half}] [expr {$y - $half}] [expr {max($xa, $xb) + $half}] [expr {$y + $half}]
 }
 
 # Paint a stack of contacts centred on a point
@@ -133,6 +151,17 @@ proc get {name key} {
     return [dict get $dev($name) $key]
 }
 
+# Pad a resistor end on Metal2 with a contact stack, and return its height
+proc pad {name end {types via2}} {
+    set x [get $name x]
+    set y [get $name $end]
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    if {$types ne ""} {
+        via $types $x $y 0.4 0.4
+    }
+    return $y
+}
+
 # Give the width of a MOSFET before it is placed, with the nwell of a PMOS
 proc span {name type} {
     global size
@@ -176,6 +205,13 @@ proc strap {name side where} {
     return [list $y1 $y2]
 }
 
+# Lift a strap to Metal3 at x, and return the contact's height
+proc lift {x span} {
+    lassign $span y1 y2
+    via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
 # Bring the gate bar down to a Metal2 pad below the device at x, and return the pad's centre
 proc gatepin {name x} {
     set y [get $name y1]
@@ -194,6 +230,21 @@ proc diode {name} {
     }
 }
 
+# Land a Metal3 wire on a Metal4 rail, and keep the rail's reach
+proc tie {net x} {
+    global bus reach
+    via via3 $x $bus($net) 0.4 0.4
+    lappend reach($net) $x
+}
+
+# Run a Metal3 wire from a Metal2 point to a rail
+proc drop {net x y} {
+    global bus
+    via via2 $x $y
+    vline metal3 $x $y $bus($net)
+    tie $net $x
+}
+
 # Draw the supply rings, VSS outside and VDD inside, Metal4 across and Metal3 up the sides
 foreach {a b} {0.5 2.5 3.5 5.5} {
     set c [expr {200.0 - $b}]
@@ -209,124 +260,166 @@ foreach {a b} {0.5 2.5 3.5 5.5} {
 pin VSS metal4 80 0.5 90 2.5
 pin VDD metal4 80 3.5 90 5.5
 
-# Draw the VSS rail under the amplifier and compensator rows and the VDD rail above them
-set yvss 111.3
-rect metal2 1.0 [expr {$yvss - 0.5}] 100.0 [expr {$yvss + 0.5}]
+# Set the device row, the supply rails and the bias rails
+set n sg13_lv_nmos
+set p sg13_lv_pmos
+set yrow 96.0
+set yvss [expr {$yrow - 2.2}]
+set yvdd 118.0
+array set bus {VB1 86.0 VG2 88.0 VB3 90.0 EN 92.0}
+
+# Draw the VSS rail with its tap under the amplifier and compensator rows, and the VDD rail above
+rect metal2 1.0 [expr {$yvss - 0.5}] 121.0 [expr {$yvss + 0.5}]
 via via2 1.5 $yvss 0.6 0.6
-set yvdd 130.0
+tap psc 38.5 [expr {$yvss - 0.18}] 119.5 [expr {$yvss + 0.18}]
+for {set x 39.0} {$x < 119.0} {set x [expr {$x + 1.5}]} {
+    rect via1 [expr {$x - 0.1}] [expr {$yvss - 0.15}] [expr {$x + 0.1}] [expr {$yvss + 0.15}]
+}
 rect metal4 3.5 [expr {$yvdd - 0.5}] 196.5 [expr {$yvdd + 0.5}]
 via via3 4.5 $yvdd 0.8 0.8
 via via3 195.5 $yvdd 0.8 0.8
-array set bus {VB1 84.0 VG2 86.0 VB3 88.0 EN 90.0}
 
-# Place the input capacitors
+# Place CIN low on the left with CEX above it
 # Magic's generator stops cap_cmim at 30 um a side unless its limits are lifted, while the kit's
-# rules allow CIN's 45 um.
+# rules allow CIN's 63 um.
 puts "lna_core: amplifier"
-passive cap_cmim CIN 8 148 {wmax 0 lmax 0}
-passive cap_cmim CEX 8 112 {wmax 0 lmax 0}
-pin G metal6 [expr {[get CIN x1] + 2.0}] [expr {[get CIN y1] + 20.0}] [expr {[get CIN x1] + 6.0}] [expr {[get CIN y1] + 24.0}]
+passive cap_cmim CIN 8 8 {wmax 0 lmax 0}
+passive cap_cmim CEX 8 90
+pin G metal6 [expr {[get CIN x1] + 4.0}] [expr {[get CIN y1] + 20.0}] [expr {[get CIN x1] + 8.0}] [expr {[get CIN y1] + 24.0}]
 
-# Place M1 under the cascode, with one Metal2 plate as CASC
-mos M1 sg13_lv_nmos 44 113.5
-mos M1C sg13_lv_nmos 44 [expr {[get M1 y2] + 1.0}]
+# Place M1 centred under the cascode, with one Metal2 plate as CASC
+mos M1 $n [expr {40.0 + ([span M1C $n] - [span M1 $n]) / 2.0}] $yrow
+mos M1C $n 40.0 [expr {[get M1 y2] + 1.0}]
 lassign [strap M1 1 low] ys1 ys2
 lassign [strap M1 0 high] yc1
 lassign [strap M1C 1 low] - yc2
 lassign [strap M1C 0 high] yo1 yo2
-rect metal2 [expr {[get M1 x1] + 0.05}] $yc1 [expr {[get M1 x2] - 0.05}] $yc2
+rect metal2 [expr {[get M1C x1] + 0.05}] $yc1 [expr {[get M1C x2] - 0.05}] $yc2
 
-# Run the GATE line from both ends of M1's gate bar up to the capacitors
+# Run GATE from both ends of M1's gate bar to the left and down between CIN and CEX
+set xg [expr {[get M1C x1] - 0.6}]
 set ygate [gatepin M1 [strip M1 0]]
 gatepin M1 [strip M1 end]
-rect metal2 42.55 [expr {$ygate - 0.15}] [expr {[strip M1 end] + 0.15}] [expr {$ygate + 0.15}]
-via via2 42.75 $ygate
-rect metal3 42.55 [expr {$ygate - 0.2}] 42.95 147.3
+hline metal2 $ygate $xg [strip M1 end] 0.15
+via via2 $xg $ygate
+set yj [expr {[get CEX y1] - 4.5}]
+set yrbias [expr {$yj - 2.5}]
+vline metal3 $xg $yrbias $ygate
 
-# Join the CIN bottom plate and the CEX top plate
-rect metal5 41.0 143.9 44.5 148.2
-rect metal6 37.0 138.0 44.5 141.0
-rect metal6 41.0 138.0 44.5 146.6
-via via5 42.75 145.0 1.1 1.1
-via {via2 via3 via4} 42.75 147.0 0.6 0.6
+# Join the CIN bottom plate and the CEX top plate to GATE
+via {via3 via4} $xg $yj 0.6 0.6
+rect metal5 [expr {$xg - 1.2}] [expr {[get CIN y2] - 0.5}] [expr {$xg + 1.2}] [expr {$yj + 0.8}]
+rect metal5 [expr {$xg - 5.0}] [expr {$yj - 1.0}] [expr {$xg + 1.2}] [expr {$yj + 1.0}]
+via via5 [expr {$xg - 4.0}] $yj 1.0 1.0
+set x [expr {[get CEX x2] - 2.5}]
+rect metal6 [expr {$x - 1.0}] [expr {$yj - 1.0}] [expr {$xg - 3.0}] [expr {$yj + 1.0}]
+rect metal6 [expr {$x - 1.0}] [expr {$yj - 1.0}] [expr {$x + 1.0}] [expr {[get CEX y1] + 1.5}]
 
-# Join the CEX bottom plate to the M1 source strap
-rect metal5 39.0 113.0 41.4 116.0
-via {via2 via3 via4} 40.6 114.5 0.6 0.6
-pin S metal2 40.3 $ys1 [strip M1 1] $ys2
+# Join the M1 source strap to the CEX bottom plate (S)
+set xs [expr {[get M1 x1] - 1.0}]
+pin S metal2 [expr {$xs - 0.3}] $ys1 [strip M1 1] $ys2
+via {via2 via3 via4} $xs [expr {($ys1 + $ys2) / 2.0}] 0.6 0.6
+rect metal5 [expr {[get CEX x2] - 1.0}] [expr {$ys1 - 1.0}] [expr {$xs + 0.5}] [expr {$ys2 + 1.0}]
 
-# Tie the cascode gate bar to the VDD ring
-set ybar [expr {[get M1C y1] + 0.15}]
-rect metal1 42.9 [expr {$ybar - 0.08}] [strip M1C 0] [expr {$ybar + 0.08}]
-rect metal1 42.9 [expr {$ybar - 0.3}] 43.5 [expr {$ybar + 0.25}]
-via via1 43.2 $ybar
-rect metal2 4.0 [expr {$ybar - 0.15}] 43.35 [expr {$ybar + 0.15}]
-via via2 4.5 $ybar
+# Place RBIAS right of CIN, GATE at its top and VB1 at its foot
+passive rppd RBIAS 85.0 20.0
+hline metal3 $yrbias $xg [get RBIAS x]
+vline metal3 [get RBIAS x] [pad RBIAS high] $yrbias
+set xvb1 [expr {[get RBIAS x] + 1.35}]
+rect metal2 [expr {[get RBIAS x] - 0.3}] [expr {[pad RBIAS low {}] - 0.3}] [expr {$xvb1 + 0.3}] [expr {[get RBIAS low] + 0.3}]
+drop VB1 $xvb1 [get RBIAS low]
 
-# Tap the amplifier row to the VSS rail
-set xtap [expr {max([get M1 x2], [get M1C x2]) + 0.7}]
-tap psc $xtap [expr {[get M1 y1] + 0.4}] [expr {$xtap + 0.36}] [expr {[get M1C y2] - 0.4}]
-rect metal1 $xtap $yvss [expr {$xtap + 0.36}] [expr {[get M1 y1] + 0.5}]
-via via1 [expr {$xtap + 0.18}] [expr {$yvss + 0.2}] 0.2 0.4
+# Place CB1 beside RBIAS, VB1 on its top plate and VSS on its bottom plate
+passive cap_cmim CB1 88.5 6.5
+set y [expr {[get RBIAS low] + 2.0}]
+rect metal5 [expr {$xvb1 - 0.7}] [expr {$y - 0.8}] [expr {[get CB1 x1] - 0.3}] [expr {$y + 4.0}]
+via {via3 via4} $xvb1 $y 0.4 0.4
+via via5 [expr {$xvb1 + 0.7}] [expr {$y + 2.8}] 1.0 1.0
+rect metal6 [expr {$xvb1 - 0.3}] [expr {$y + 1.8}] [expr {[get CB1 x1] + 2.0}] [expr {$y + 3.8}]
+set x [expr {[get CB1 x1] + 18.0}]
+rect metal5 [expr {$x - 1.5}] 1.0 [expr {$x + 1.5}] [expr {[get CB1 y1] + 0.5}]
+via via4 $x 1.5 0.6 0.6
 
-# Place the VB1 replica beside M1, down to the VB1 rail
-mos MREPLICAB1 sg13_lv_nmos [expr {$xtap + 1.2}] [get M1 y1]
+# Place the VB1 replica beside M1C, down to the VB1 rail
+mos MREPLICAB1 $n [expr {[get M1C x2] + 1.5}] $yrow
 diode MREPLICAB1
 set xdrain [strip MREPLICAB1 0]
 set xsource [strip MREPLICAB1 1]
 via via1 $xsource [expr {([get MREPLICAB1 bottom] + [get MREPLICAB1 top]) / 2.0}] 0.2 0.5
 rect metal2 [expr {$xsource - 0.15}] $yvss [expr {$xsource + 0.15}] [expr {[get MREPLICAB1 top] - 0.5}]
 set y [expr {[get MREPLICAB1 top] - 0.3}]
-via {via1 via2} $xdrain $y 0.2 0.4
+via via1 $xdrain $y 0.2 0.4
 rect metal2 [expr {$xdrain - 0.15}] [expr {$y - 0.35}] [expr {$xdrain + 0.15}] [expr {$y + 0.35}]
-rect metal3 [expr {$xdrain - 0.2}] [expr {$bus(VB1) - 0.2}] [expr {$xdrain + 0.2}] [expr {$y + 0.2}]
-via via3 $xdrain $bus(VB1) 0.4 0.4
+drop VB1 $xdrain $y
 
-# Take OUT from the cascode drain strap, with RP above it to VDD
-rect metal2 [strip M1C 0] $yo1 72.0 $yo2
+# Take OUT from the cascode drain strap to the right, with RPSIL and RPHIGH above it to the VDD rail
+set xout 85.2
+rect metal2 [strip M1C 0] $yo1 [expr {$xout + 0.3}] $yo2
 set yout [expr {($yo1 + $yo2) / 2.0}]
-passive rppd RP 60.5 [expr {$yo2 + 1.0}]
-rect metal2 [expr {[get RP x] - 0.3}] $yo1 [expr {[get RP x] + 0.3}] [expr {[get RP low] + 0.3}]
-rect metal2 [expr {[get RP x] - 0.3}] [expr {[get RP high] - 0.3}] [expr {[get RP x] + 0.3}] [expr {[get RP high] + 0.8}]
-via {via2 via3} [get RP x] [expr {[get RP high] + 0.5}] 0.4 0.4
-rect metal3 [expr {[get RP x] - 0.2}] $yvdd [expr {[get RP x] + 0.2}] [expr {[get RP high] + 0.7}]
-via via3 [get RP x] $yvdd 0.4 0.4
+via via2 $xout $yout 0.4 0.6
+passive rsil RPSIL 76.5 [expr {$yo2 + 1.5}]
+passive rhigh RPHIGH 79.5 [expr {$yo2 + 1.5}]
+foreach name {RPSIL RPHIGH} {
+    set x [get $name x]
+    rect metal2 [expr {$x - 0.3}] $yo1 [expr {$x + 0.3}] [pad $name low {}]
+    vline metal3 $x [pad $name high] $yvdd
+    via via3 $x $yvdd 0.4 0.4
+}
 
-# Place RBIAS from the VB1 rail up to the GATE line
-passive rppd RBIAS 66.0 [expr {$bus(VB1) - 0.6}]
-rect metal2 42.45 [expr {[get RBIAS high] - 0.3}] [expr {[get RBIAS x] + 0.3}] [expr {[get RBIAS high] + 0.3}]
-rect metal3 42.55 147.0 42.95 [expr {[get RBIAS high] + 0.3}]
-via via2 42.75 [get RBIAS high]
-rect metal2 [expr {[get RBIAS x] - 0.3}] [expr {[get RBIAS low] - 0.3}] [expr {[get RBIAS x] + 0.3}] [expr {[get RBIAS low] + 0.3}]
-via {via2 via3} [get RBIAS x] [get RBIAS low] 0.4 0.4
+# Place CCASCODE above the amplifier, its top plate down to CASCODEGATE
+passive cap_cmim CCASCODE 8 128 {wmax 0 lmax 0}
+set ycascode 123.0
+set ybar [expr {[get M1C y1] + 0.15}]
+rect metal1 [expr {$xg - 0.3}] [expr {$ybar - 0.08}] [strip M1C 0] [expr {$ybar + 0.08}]
+rect metal1 [expr {$xg - 0.3}] [expr {$ybar - 0.3}] [expr {$xg + 0.3}] [expr {$ybar + 0.25}]
+via {via1 via2} $xg $ybar 0.4 0.4
+vline metal3 $xg $ybar [expr {$ycascode + 1.6}]
+via via2 $xg $ycascode
+via {via3 via4} $xg [expr {$ycascode + 1.3}] 0.6 0.6
+rect metal5 [expr {$xg - 1.0}] [expr {$ycascode + 0.7}] [expr {$xg + 1.0}] [expr {[get CCASCODE y1] - 1.0}]
+via via5 $xg [expr {[get CCASCODE y1] - 2.0}] 1.0 1.0
+rect metal6 [expr {$xg - 1.0}] [expr {[get CCASCODE y1] - 3.0}] [expr {$xg + 1.0}] [expr {[get CCASCODE y1] + 1.5}]
+set x [expr {[get CCASCODE x1] + 12.0}]
+rect metal5 [expr {$x - 1.5}] [expr {[get CCASCODE y2] - 0.5}] [expr {$x + 1.5}] 199.5
+via via4 $x 198.5 0.6 0.6
 
-# Place CB1, VB1 on its top plate and VSS on its bottom plate
-passive cap_cmim CB1 8 72
-rect metal6 30.0 [expr {$bus(VB1) - 1.2}] 41.0 [expr {$bus(VB1) + 1.2}]
-rect metal5 37.2 [expr {$bus(VB1) - 1.2}] 41.0 [expr {$bus(VB1) + 1.2}]
-via via5 39.6 $bus(VB1) 1.0 1.0
-via via4 37.9 $bus(VB1) 0.6 0.6
-rect metal5 6.6 73.0 8.5 76.0
-via {via2 via3 via4} 7.2 74.5 0.6 0.6
-rect metal2 1.0 74.2 7.5 74.8
-via via2 1.5 74.5
+# Place the divider right of CCASCODE, CASCODEGATE at the foot of both resistors, VDD over the top
+passive rppd RCASCODETOP 70.0 [expr {$ycascode - 0.33}]
+passive rppd RCASCODEBOTTOM 73.0 [expr {$ycascode - 0.33}]
+hline metal2 $ycascode $xg [get RCASCODEBOTTOM x] 0.3
+set x [get RCASCODETOP x]
+vline metal3 $x [pad RCASCODETOP high] 195.5
+via via3 $x 195.5 0.4 0.4
 
-# Place the compensator row (MOFF2, M2, MG2R, MSINK) with M3 above it
+# Hang the two diodes from DIVIDER, with a tap at their foot up to the VSS ring
+set ydivider [pad RCASCODEBOTTOM high {}]
+mos MCASCODEDIODE1 $n 75.0 [expr {$ydivider + 0.8}]
+mos MCASCODEDIODE2 $n [expr {[get MCASCODEDIODE1 x2] + 0.8}] [expr {$ydivider + 0.8}]
+diode MCASCODEDIODE1
+diode MCASCODEDIODE2
+set ymid [expr {([get MCASCODEDIODE1 bottom] + [get MCASCODEDIODE1 top]) / 2.0}]
+set x [strip MCASCODEDIODE1 0]
+via via1 $x $ymid 0.2 0.3
+rect metal2 [expr {[get RCASCODEBOTTOM x] - 0.3}] [expr {$ydivider - 0.3}] [expr {$x + 0.15}] [expr {$ymid + 0.25}]
+set top [get MCASCODEDIODE1 top]
+rect metal1 [expr {[strip MCASCODEDIODE1 1] - 0.13}] [expr {$top - 0.35}] [expr {[strip MCASCODEDIODE2 0] + 0.13}] [expr {$top - 0.05}]
+set xtap [expr {[get MCASCODEDIODE2 x2] + 0.7}]
+tap psc $xtap [expr {[get MCASCODEDIODE2 y1] + 0.3}] [expr {$xtap + 0.36}] $top
+rect metal1 [expr {[strip MCASCODEDIODE2 1] - 0.13}] [expr {$ymid - 0.15}] [expr {$xtap + 0.36}] [expr {$ymid + 0.15}]
+set x [expr {$xtap + 0.18}]
+via {via1 via2} $x $ymid 0.2 0.3
+rect metal2 [expr {$x - 0.2}] [expr {$ymid - 0.2}] [expr {$x + 0.2}] [expr {$ymid + 0.2}]
+vline metal3 $x $ymid 198.5
+via via3 $x 198.5 0.4 0.4
+
+# Place the compensator row (MOFF2, M2, MG2R, MSINK) with M3 over MSINK
 puts "lna_core: compensator"
-set yrow 113.5
-mos MOFF2 sg13_lv_nmos 76.5 $yrow
-mos M2 sg13_lv_nmos [expr {[get MOFF2 x2] + 1.0}] $yrow
+mos MOFF2 $n 86.6 $yrow
+mos M2 $n [expr {[get MOFF2 x2] + 1.0}] $yrow
 set xgate2 [expr {[get M2 x2] + 0.75}]
-mos MG2R sg13_lv_nmos [expr {$xgate2 + 0.75}] $yrow
-mos MSINK sg13_lv_nmos [expr {[get MG2R x2] + 1.0}] $yrow
-set ytop [expr {max([get MOFF2 y2], [get M2 y2], [get MG2R y2], [get MSINK y2])}]
-mos M3 sg13_lv_nmos [expr {[get MSINK x2] + 1.5 - [span M3 sg13_lv_nmos]}] [expr {$ytop + 1.2}]
-
-# Tap the compensator row to the VSS rail
-set xtap [expr {[get MSINK x2] + 0.7}]
-tap psc $xtap [expr {$yrow + 0.4}] [expr {$xtap + 0.36}] [expr {$ytop - 0.4}]
-rect metal1 $xtap $yvss [expr {$xtap + 0.36}] [expr {$yrow + 0.5}]
-via via1 [expr {$xtap + 0.18}] [expr {$yvss + 0.2}] 0.2 0.4
+mos MG2R $n [expr {$xgate2 + 0.75}] $yrow
+mos MSINK $n [expr {[get MG2R x2] + 1.0}] $yrow
+mos M3 $n [expr {[get MSINK x2] + 1.5 - [span M3 $n]}] [expr {[get MSINK y2] + 1.2}]
 
 # Drop the MOFF2, MG2R and MSINK sources to the VSS rail
 foreach name {MOFF2 MG2R MSINK} {
@@ -343,111 +436,129 @@ rect metal2 [expr {[strip MOFF2 end] - 0.15}] [expr {$y2 - 0.8}] [expr {$x + 0.4
 rect metal2 $x $y3 [expr {$x + 0.4}] $y2
 rect metal2 $x $y3 [strip M2 1] $y4
 
-# Run the gate2 line from both ends of M2's gate bar up to the capacitors
+# Run the gate2 line from both ends of M2's gate bar
 set ygate [gatepin M2 [strip M2 0]]
 gatepin M2 [strip M2 end]
 rect metal2 [expr {[strip M2 0] - 0.15}] [expr {$ygate - 0.15}] [expr {$xgate2 + 0.2}] [expr {$ygate + 0.15}]
 via via2 $xgate2 $ygate
-set yjunction 151.5
-rect metal3 [expr {$xgate2 - 0.2}] [expr {$ygate - 0.2}] [expr {$xgate2 + 0.2}] [expr {$yjunction + 3.3}]
 
 # Join the M2 drain strap to the M3 gate and RL2 (drain2)
 lassign [strap M2 0 high] - y2
 set yd2 [gatepin M3 [strip M3 0]]
-rect metal2 [expr {[strip M2 0] - 0.15}] $y2 [expr {[strip M2 0] + 0.15}] $yd2
-passive rsil RL2 74.32 [expr {$yd2 - 0.33}]
-rect metal2 [get RL2 x] [expr {$yd2 - 0.15}] [expr {max([strip M2 0], [strip M3 0]) + 0.15}] [expr {$yd2 + 0.15}]
-via {via2 via3} [get RL2 x] [get RL2 high] 0.4 0.4
-rect metal3 [expr {[get RL2 x] - 0.2}] $yvdd [expr {[get RL2 x] + 0.2}] [expr {[get RL2 high] + 0.2}]
+rect metal2 [expr {[strip M2 0] - 0.15}] $y2 [expr {[strip M2 0] + 0.15}] [expr {$yd2 + 0.15}]
+passive rsil RL2 [expr {[strip M2 0] - 2.0}] [expr {$yd2 - 0.33}]
+rect metal2 [expr {[get RL2 x] - 0.3}] [expr {$yd2 - 0.15}] [expr {[strip M3 0] + 0.15}] [expr {$yd2 + 0.15}]
+vline metal3 [get RL2 x] [pad RL2 high] $yvdd
 via via3 [get RL2 x] $yvdd 0.4 0.4
 
-# Join the MSINK drain strap to the M3 source strap and RD (source3)
+# Join the MSINK drain strap to the M3 source strap and RD, left of RL2 (source3)
 lassign [strap MSINK 0 high] - y2
-lassign [strap M3 1 low] y3 y4
-rect metal2 [expr {[strip MSINK end] - 0.15}] $y2 [expr {[strip MSINK end] + 0.15}] $y4
-passive rsil RD [expr {[get M3 x2] + 2.0}] [expr {($y3 + $y4) / 2.0 - 0.33}]
-rect metal2 [strip M3 1] $y3 [get RD x] $y4
+lassign [strap M3 1 low] ysource1 ysource2
+set ysource [expr {($ysource1 + $ysource2) / 2.0}]
+rect metal2 [expr {[strip MSINK end] - 0.15}] $y2 [expr {[strip MSINK end] + 0.15}] $ysource2
+passive rsil RD [expr {[get RL2 x1] - 2.0}] [expr {$ysource - 0.33}]
+rect metal2 [expr {[get RD x] - 0.5}] $ysource1 [strip M3 1] $ysource2
 
 # Tie the M3 drain to the VDD rail
 lassign [strap M3 0 high] y1 y2
 set x [strip M3 end]
-via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 0.6
-rect metal3 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$yvdd + 0.2}]
+lift $x [list $y1 $y2]
+vline metal3 $x $y1 $yvdd
 via via3 $x $yvdd 0.4 0.4
 
-# Run VG2 from the MG2R diode down to its rail and up through RG2 to gate2
+# Place MOFF3 over M3, its drain down to source3 and its source up to the VDD rail
+mos MOFF3 $p [expr {[get M3 x1] + 16.0}] [expr {[get M3 y2] + 1.2}]
+set x [strip MOFF3 0]
+drop EN $x [gatepin MOFF3 $x]
+set x [strip MOFF3 4]
+set y [lift $x [strap MOFF3 0 high]]
+vline metal3 $x $ysource $y
+via via2 $x $ysource 0.3 0.6
+set ytap [expr {[get MOFF3 y2] + 0.6}]
+tap nsc [get MOFF3 x1] $ytap [get MOFF3 x2] [expr {$ytap + 0.36}]
+rect nwell [expr {[get MOFF3 x1] - 0.5}] [expr {[get MOFF3 y1] - 0.5}] [expr {[get MOFF3 x2] + 0.5}] [expr {$ytap + 1.0}]
+set x [strip MOFF3 1]
+set y [lift $x [strap MOFF3 1 low]]
+vline metal3 $x $y $yvdd
+via via3 $x $yvdd 0.4 0.4
+via {via1 via2} $x [expr {$ytap + 0.18}] 0.3 0.3
+rect metal2 [expr {$x - 0.2}] [expr {$ytap - 0.1}] [expr {$x + 0.2}] [expr {$ytap + 0.46}]
+
+# Run VG2 from the MG2R diode down to its rail and up to RG2, and RG2's top to gate2
 diode MG2R
 set x [strip MG2R 0]
 set y [expr {[get MG2R top] - 0.3}]
-via {via1 via2} $x $y 0.2 0.4
+via via1 $x $y 0.2 0.4
 rect metal2 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.35}]
-passive rppd RG2 [expr {$x + 0.3}] 138.0
-rect metal3 [expr {$x - 0.2}] [expr {$bus(VG2) - 0.2}] [expr {$x + 0.2}] [expr {[get RG2 low] + 0.2}]
-via via3 $x $bus(VG2) 0.4 0.4
+drop VG2 $x $y
+passive rppd RG2 [expr {$x + 1.8}] 120.0
+vline metal3 $x $y [get RG2 low]
 via via2 $x [get RG2 low]
-rect metal2 [expr {$x - 0.15}] [expr {[get RG2 low] - 0.15}] [expr {[get RG2 x] + 0.3}] [expr {[get RG2 low] + 0.15}]
-rect metal2 [expr {$xgate2 - 0.15}] [expr {[get RG2 high] - 0.15}] [expr {[get RG2 x] + 0.3}] [expr {[get RG2 high] + 0.15}]
+rect metal2 [expr {$x - 0.15}] [expr {[get RG2 low] - 0.3}] [expr {[get RG2 x] + 0.3}] [expr {[get RG2 low] + 0.3}]
+rect metal2 [expr {$xgate2 - 0.15}] [expr {[get RG2 high] - 0.3}] [expr {[get RG2 x] + 0.3}] [expr {[get RG2 high] + 0.3}]
 via via2 $xgate2 [get RG2 high]
 
 # Drop the MSINK gate to VB3 and the MOFF2 gate to EN
 foreach {name net} {MSINK VB3 MOFF2 EN} {
     set x [strip $name 0]
-    set y [gatepin $name $x]
-    via via2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$bus($net) - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via3 $x $bus($net) 0.4 0.4
+    drop $net $x [gatepin $name $x]
 }
 
-# Place CC1 and CC2 above the row and CDIV under CC1
-passive cap_cmim CC1 74 156
-passive cap_cmim CC2 [expr {[get CC1 x2] + 4.8}] 156
-passive cap_cmim CDIV 76 [expr {$yjunction - 5.5}]
-
-# Join the CC1 bottom plate and the CDIV top plate (gate2)
-rect metal5 [expr {$xgate2 - 1.5}] [expr {$yjunction - 0.3}] [expr {$xgate2 + 1.5}] 156.2
-rect metal6 80.0 [expr {$yjunction - 4.5}] [expr {$xgate2 + 1.5}] [expr {$yjunction - 2.0}]
-rect metal6 [expr {$xgate2 - 1.5}] [expr {$yjunction - 4.5}] [expr {$xgate2 + 1.5}] [expr {$yjunction + 1.7}]
-via via5 $xgate2 [expr {$yjunction + 0.7}] 1.0 1.0
-via {via2 via3 via4} $xgate2 [expr {$yjunction + 3.0}] 0.6 0.6
-
-# Drop the CDIV bottom plate to the VSS rail
-rect metal5 72.5 [expr {$yjunction - 5.0}] 76.2 [expr {$yjunction - 2.0}]
-via {via2 via3 via4} 73.2 [expr {$yjunction - 3.5}] 0.6 0.6
-rect metal3 72.95 $yvss 73.45 [expr {$yjunction - 3.5}]
-via via2 73.2 $yvss 0.4 0.6
-
-# Run OUT up to the CC1 top plate and across to the CC2 bottom plate
-via via2 71.0 $yout 0.4 0.6
-rect metal3 70.8 $yout 71.2 157.4
-via {via3 via4} 71.0 157.1 0.6 0.6
-pin OUT metal5 69.5 156.5 72.5 159.5
-via via5 71.0 158.7 1.0 1.0
-rect metal6 70.1 157.8 75.5 160.3
-set x [get CC1 x2]
-rect metal6 [expr {$x - 1.2}] 160.0 [expr {$x + 2.9}] 162.5
-rect metal5 [expr {$x + 1.2}] 159.5 [expr {[get CC2 x1] + 0.2}] 163.5
-via via5 [expr {$x + 2.0}] 161.25 1.0 1.0
+# Place CC2 over RD, CC1 over CDIV, and CTANK above them
+passive cap_cmim CC2 88.0 138.0
+passive cap_cmim CDIV 102.0 125.0
+passive cap_cmim CC1 102.0 138.0
+passive cap_cmim CTANK 88.0 166.0
 
 # Join the RD top to the CC2 top plate (inject)
 set x [get RD x]
-set y [get RD high]
-via {via2 via3 via4} $x $y 0.6 0.6
-rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 3.3}] [expr {max($y + 0.6, 154.3)}]
-via via5 [expr {$x + 2.3}] 153.0 1.0 1.0
-rect metal6 [expr {$x + 1.3}] 151.9 [expr {[get CC2 x1] + 2.4}] 154.2
-rect metal6 [expr {[get CC2 x1] + 0.8}] 151.9 [expr {[get CC2 x1] + 2.5}] 157.5
+set y [pad RD high {via2 via3 via4}]
+rect metal5 [expr {$x - 1.0}] [expr {$y - 0.8}] [expr {$x + 1.0}] [expr {[get CC2 y1] - 1.2}]
+via via5 $x [expr {[get CC2 y1] - 2.0}] 1.0 1.0
+rect metal6 [expr {$x - 1.0}] [expr {[get CC2 y1] - 3.0}] [expr {$x + 1.0}] [expr {[get CC2 y1] + 3.5}]
 
-# Place CG2, VG2 on its top plate and VSS on its bottom plate
-passive cap_cmim CG2 78 58
+# Join the CC1 bottom plate and the CDIV top plate to the gate2 line (gate2)
+set yjunction [expr {[get CC1 y1] - 2.2}]
+set x [expr {[get CC1 x1] + 5.6}]
+vline metal3 $xgate2 $ygate $yjunction
+hline metal3 $yjunction $xgate2 $x
+via {via3 via4} $x $yjunction 0.6 0.6
+rect metal5 [expr {[get CC1 x1] + 1.0}] [expr {$yjunction - 1.0}] [expr {$x + 0.8}] [expr {[get CC1 y1] + 0.5}]
+via via5 [expr {[get CC1 x1] + 2.2}] [expr {$yjunction - 0.2}] 1.0 1.0
+rect metal6 [expr {[get CC1 x1] + 1.0}] [expr {[get CDIV y2] - 1.5}] [expr {[get CC1 x1] + 3.4}] [expr {$yjunction + 0.7}]
+
+# Drop the CDIV bottom plate to the VSS rail
+set x [expr {[get CDIV x1] + 4.5}]
+rect metal5 [expr {$x - 1.5}] [expr {[get CDIV y1] - 2.5}] [expr {$x + 1.5}] [expr {[get CDIV y1] + 0.5}]
+via {via3 via4} $x [expr {[get CDIV y1] - 1.7}] 0.6 0.6
+vline metal3 $x $yvss [expr {[get CDIV y1] - 1.7}]
+via via2 $x $yvss 0.4 0.6
+
+# Run OUT up to the CC2 bottom plate, the CTANK top plate and through it the CC1 top plate
+set y [expr {[get CC2 y1] + 2.3}]
+vline metal3 $xout $yout $y
+via {via3 via4} $xout $y 0.6 0.6
+rect metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {[get CC2 x1] + 0.6}] [expr {[get CC2 y2] - 1.0}]
+pin OUT metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {$xout + 1.4}] [expr {[get CTANK y1] - 1.8}]
+via via5 [expr {$xout + 0.4}] [expr {[get CTANK y1] - 2.8}] 1.0 1.0
+rect metal6 [expr {$xout - 0.6}] [expr {[get CTANK y1] - 3.5}] [expr {[get CTANK x1] + 2.0}] [expr {[get CTANK y1] + 3.5}]
+rect metal6 [expr {[get CC1 x1] + 2.0}] [expr {[get CC1 y2] - 1.5}] [expr {[get CC1 x1] + 4.5}] [expr {[get CTANK y1] + 1.5}]
+set x [expr {[get CTANK x1] + 12.0}]
+rect metal5 [expr {$x - 1.5}] [expr {[get CTANK y2] - 0.5}] [expr {$x + 1.5}] 199.5
+via via4 $x 198.5 0.6 0.6
+
+# Place CG2 under the rails, VG2 on its top plate and VSS on its bottom plate
+passive cap_cmim CG2 98.0 61.0
 set x [expr {[get CG2 x1] + 5.0}]
 rect metal6 [expr {$x - 1.0}] [expr {[get CG2 y2] - 3.0}] [expr {$x + 1.0}] [expr {$bus(VG2) + 1.0}]
 rect metal5 [expr {$x - 1.0}] [expr {$bus(VG2) - 1.0}] [expr {$x + 1.0}] [expr {$bus(VG2) + 1.0}]
 via via5 $x [expr {$bus(VG2) + 0.2}] 1.0 1.0
 via via4 [expr {$x + 0.6}] $bus(VG2) 0.6 0.4
+lappend reach(VG2) [expr {$x + 0.6}]
 set x [expr {[get CG2 x2] - 5.0}]
 rect metal5 [expr {$x - 1.5}] [expr {[get CG2 y1] - 2.5}] [expr {$x + 1.5}] [expr {[get CG2 y1] + 0.5}]
 via {via3 via4} $x [expr {[get CG2 y1] - 1.7}] 0.6 0.6
-rect metal3 [expr {$x - 0.3}] 1.0 [expr {$x + 0.3}] [expr {[get CG2 y1] - 1.4}]
+vline metal3 $x 1.2 [expr {[get CG2 y1] - 1.7}] 0.3
 via via3 $x 1.5 0.6 0.6
 
 # Place the trim units common-centroid, 7 by 5 in a ring of dummies, rows listed from the bottom
@@ -460,7 +571,8 @@ set pattern {
     {B 2 B 1 B 2 B}
     {B B 2 B 1 B B}
 }
-array set next {B 1 0 22 1 24 2 28}
+array set prefix {B MTRIMBASE 0 MTRIM0 1 MTRIM1 2 MTRIM2}
+array set next {B 0 0 0 1 0 2 0}
 array set track {D 0 B 1 0 2 1 3 2 4}
 lassign $size(MTRIM) w l fingers
 set finger [expr {double($w) / $fingers}]
@@ -477,11 +589,11 @@ for {set row 0} {$row < 7} {incr row} {
     for {set column 0} {$column < 9} {incr column} {
         if {$row >= 1 && $row <= 5 && $column >= 1 && $column <= 7} {
             set group [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]]
-            set name [format MTRIM%02d $next($group)]
+            set name $prefix($group)_$next($group)
             incr next($group)
         } else {
             set group D
-            set name [format DTRIM%02d [incr dummies]]
+            set name DTRIM_[incr dummies]
         }
         set size($name) $size(MTRIM)
         mos $name sg13_lv_pmos [expr {$ax + $column * $pitchx}] $y
@@ -600,13 +712,13 @@ lassign [strap MSWITCHBASE 0 high] y1 y2
 set x [strip MSWITCHBASE end-1]
 via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
 rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$bus(VG2) + 0.2}]
-via via3 $x $bus(VG2) 0.4 0.4
+tie VG2 $x
 foreach name {MSWITCH0 MSWITCH1 MSWITCH2} {lassign [strap $name 0 high] y1 y2}
 rect metal2 [strip MSWITCH0 0] $y1 [strip MSWITCH2 end] $y2
 set x [strip MSWITCH2 end]
 via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
 rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$bus(VG2) + 0.2}]
-via via3 $x $bus(VG2) 0.4 0.4
+tie VG2 $x
 
 # Lead the switch gates out to the right on stepped Metal2 lines
 set xlines [expr {$xcollect + 6.0}]
@@ -689,7 +801,7 @@ foreach input {EN T0 T1 T2} {
 set xin [expr {[get MINVENN x1] - 0.55}]
 rect metal2 [expr {$xlines - 0.2}] [expr {$line(EN) - 0.15}] [expr {$xin + 0.15}] [expr {$line(EN) + 0.15}]
 via via2 $xin $line(EN)
-via via3 $xin $bus(EN) 0.4 0.4
+tie EN $xin
 
 # Hang the clamp gates on ENB, and run their drains up to the VG2 and VB3 rails
 set xout [strip MINVENN 0]
@@ -702,34 +814,38 @@ foreach {name net} {MCLAMPG2 VG2 MCLAMPB3 VB3} {
     via {via1 via2} $x $y 0.2 0.3
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.35}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$bus($net) + 0.2}]
-    via via3 $x $bus($net) 0.4 0.4
+    tie $net $x
 }
 rect metal2 [expr {$xout - 0.15}] [expr {$ypin - 0.15}] [expr {[strip MCLAMPB3 0] + 0.15}] [expr {$ypin + 0.15}]
 
-# Place the PMOS mirror row, with the NMOS feed row and the VBUF replica below it
+
+# Place the NMOS feed row, the two PMOS mirror rows over it and MB3R beside MSOURCEB3's drain
 puts "lna_core: mirrors"
-set yf 97.0
-set ym 114.0
-set p sg13_lv_pmos
 set n sg13_lv_nmos
-mos MSOURCEBUF $p 124.0 $ym
-mos MPDIODE $p [expr {[get MSOURCEBUF x2] + 1.0}] $ym
-mos MSOURCEB1 $p [expr {[get MPDIODE x2] + 1.0}] $ym
-mos MREPLICABUF $n [expr {[strip MSOURCEBUF 0] - 0.15}] $yf
+set p sg13_lv_pmos
+set yf 99.5
+set ym1 [expr {$yf + 6.5}]
+set ym2 [expr {$yvdd + 2.0}]
+mos MREPLICABUF $n 128.0 $yf
 mos MFEED $n [expr {[get MREPLICABUF x2] + 1.5}] $yf
 mos MREF $n [expr {[get MFEED x2] + 1.5}] $yf
 mos MFEEDTRIM $n [expr {[get MREF x2] + 1.5}] $yf
 mos MENABLE $n [expr {[get MFEEDTRIM x2] + 1.5}] $yf
+mos MPDIODE $p 128.0 $ym1
+mos MSOURCEB1 $p [expr {[get MPDIODE x2] + 1.0}] $ym1
+mos MSOURCEBUF $p 128.0 $ym2
+mos MSOURCEB3 $p [expr {[get MSOURCEBUF x2] + 1.0}] $ym2
+mos MB3R $n [expr {[strip MSOURCEB3 [last MSOURCEB3 0]] + 1.3}] $yf
 
 # Tap the feed row into a VSS rail out to the ring
 set yrail [expr {$yf - 1.8}]
-tap psc [expr {[get MREPLICABUF x1] + 0.1}] [expr {$yrail - 0.18}] [expr {[get MENABLE x2] - 0.1}] [expr {$yrail + 0.18}]
+tap psc [expr {[get MREPLICABUF x1] + 0.1}] [expr {$yrail - 0.18}] [expr {[get MB3R x2] - 0.1}] [expr {$yrail + 0.18}]
 rect metal2 [get MREPLICABUF x1] [expr {$yrail - 0.3}] 199.0 [expr {$yrail + 0.3}]
 via via2 198.5 $yrail 0.6 0.6
-for {set x [expr {[get MREPLICABUF x1] + 1.0}]} {$x < [get MENABLE x2] - 1.0} {set x [expr {$x + 1.5}]} {
+for {set x [expr {[get MREPLICABUF x1] + 1.0}]} {$x < [get MB3R x2] - 1.0} {set x [expr {$x + 1.5}]} {
     rect via1 [expr {$x - 0.1}] [expr {$yrail - 0.15}] [expr {$x + 0.1}] [expr {$yrail + 0.15}]
 }
-foreach name {MREPLICABUF MFEED MREF MENABLE} {
+foreach name {MREPLICABUF MFEED MREF MENABLE MB3R} {
     lassign [strap $name 1 low] y1 y2
     set x [strip $name [last $name 1]]
     rect metal2 [expr {$x - 0.15}] $yrail [expr {$x + 0.15}] $y2
@@ -749,123 +865,100 @@ pin IREF metal3 [expr {[strip MREF 0] - 0.2}] [expr {$y - 0.2}] [expr {[strip MR
 lassign [strap MFEEDTRIM 1 low] y1 y2
 lassign [strap MENABLE 0 high] y3 y4
 set x [expr {[get MFEEDTRIM x2] + 0.45}]
-rect metal2 [strip MFEEDTRIM end] $y1 [expr {$x + 0.4}] $y2
+rect metal2 [strip MFEEDTRIM [last MFEEDTRIM 1]] $y1 [expr {$x + 0.4}] $y2
 rect metal2 $x $y1 [expr {$x + 0.4}] $y4
 rect metal2 $x $y3 [strip MENABLE 0] $y4
 set x [strip MENABLE 0]
-set y [gatepin MENABLE $x]
-via via2 $x $y
-rect metal3 [expr {$x - 0.2}] [expr {$bus(EN) - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-via via3 $x $bus(EN) 0.4 0.4
+drop EN $x [gatepin MENABLE $x]
 
-# Run PTRIM from the MFEEDTRIM drain down, across on Metal4 and down to the PTRIM diode
-lassign [strap MFEEDTRIM 0 high] y1 y2
+# Run PTRIM from the MFEEDTRIM drain down, across on Metal4 and up to the PTRIM diode
 set x [strip MFEEDTRIM [last MFEEDTRIM 0]]
 set yjog 80.0
-via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
-rect metal3 [expr {$x - 0.2}] [expr {$yjog - 0.25}] [expr {$x + 0.2}] $y2
-rect metal4 [expr {$xptrimup - 0.2}] [expr {$yjog - 0.25}] [expr {$x + 0.2}] [expr {$yjog + 0.25}]
+vline metal3 $x $yjog [lift $x [strap MFEEDTRIM 0 high]]
+hline metal4 $yjog $xptrimup $x 0.25
 via via3 $x $yjog 0.4 0.5
 via via3 $xptrimup $yjog 0.4 0.5
-lassign [strap MPTRIMDIODE 0 high] y1 y2
-via via2 $xptrimup [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
-rect metal3 [expr {$xptrimup - 0.2}] $y1 [expr {$xptrimup + 0.2}] [expr {$yjog + 0.25}]
+vline metal3 $xptrimup [lift $xptrimup [strap MPTRIMDIODE 0 high]] $yjog
 
-# Run PBIAS from the MFEED drain up to the mirror gate line
-lassign [strap MFEED 0 high] y1 y2
-set xpbias [strip MFEED [last MFEED 0]]
-via via2 $xpbias [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
-set ypbias [expr {$ym - 0.4}]
-rect metal3 [expr {$xpbias - 0.2}] $y1 [expr {$xpbias + 0.2}] [expr {$ypbias + 0.2}]
-rect metal3 [expr {$xpbias - 0.2}] [expr {$ypbias - 0.2}] [expr {[strip MSOURCEB1 0] + 0.2}] [expr {$ypbias + 0.2}]
+# Run PBIAS from the MFEED drain to the gate lines of both mirror rows on Metal2
 diode MPDIODE
-foreach {name index} {MSOURCEBUF end MPDIODE 0 MSOURCEB1 0} {
-    set x [strip $name $index]
-    via via2 $x [gatepin $name $x]
-}
+set ypbias1 [gatepin MPDIODE [strip MPDIODE 0]]
+gatepin MSOURCEB1 [strip MSOURCEB1 0]
+set xlink [expr {[get MSOURCEBUF x2] + 0.5}]
+hline metal2 $ypbias1 [strip MPDIODE 0] $xlink 0.15
+set x [strip MFEED [last MFEED 0]]
+vline metal3 $x [lift $x [strap MFEED 0 high]] $ypbias1
+via via2 $x $ypbias1
+set ypbias2 [gatepin MSOURCEBUF [strip MSOURCEBUF end]]
+gatepin MSOURCEB3 [strip MSOURCEB3 0]
+hline metal2 $ypbias2 [strip MSOURCEBUF end] [strip MSOURCEB3 0] 0.15
+via via2 $xlink $ypbias1
+via via2 $xlink $ypbias2
 
-# Tie the mirror sources to the VDD rail and to a tap above the row
-set ymtop [expr {max([get MSOURCEBUF y2], [get MPDIODE y2], [get MSOURCEB1 y2])}]
-set yntapm [expr {$ymtop + 0.6}]
-tap nsc [get MSOURCEBUF x1] $yntapm [get MSOURCEB1 x2] [expr {$yntapm + 0.36}]
-rect nwell [expr {[get MSOURCEBUF x1] - 0.5}] [expr {$ym - 0.5}] [expr {[get MSOURCEB1 x2] + 0.5}] [expr {$yntapm + 1.0}]
-foreach name {MSOURCEBUF MPDIODE MSOURCEB1} {
-    lassign [strap $name 1 low] y1 y2
-    for {set i 1} {$i < [llength [get $name strips]]} {incr i 4} {
-        set x [strip $name $i]
-        via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
-        rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$yvdd + 0.2}]
-        via via3 $x $yvdd 0.4 0.4
-        via {via1 via2} $x [expr {$yntapm + 0.18}] 0.3 0.3
-        rect metal2 [expr {$x - 0.2}] [expr {$yntapm - 0.1}] [expr {$x + 0.2}] [expr {$yntapm + 0.46}]
+# Tie the mirror sources to the VDD rail and to a tap over each row
+foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEB3}] {
+    set first [lindex $names 0]
+    set last [lindex $names end]
+    set ytap [expr {max([get $first y2], [get $last y2]) + 0.6}]
+    tap nsc [get $first x1] $ytap [get $last x2] [expr {$ytap + 0.36}]
+    rect nwell [expr {[get $first x1] - 0.5}] [expr {$row - 0.5}] [expr {[get $last x2] + 0.5}] [expr {$ytap + 1.0}]
+    foreach name $names {
+        set span [strap $name 1 low]
+        for {set i 1} {$i < [llength [get $name strips]]} {incr i 4} {
+            set x [strip $name $i]
+            set y [lift $x $span]
+            vline metal3 $x [expr {min($y, $yvdd)}] [expr {max($ytap + 0.26, $yvdd)}]
+            via via3 $x $yvdd 0.4 0.4
+            via {via1 via2} $x [expr {$ytap + 0.18}] 0.3 0.3
+            rect metal2 [expr {$x - 0.2}] [expr {$ytap - 0.1}] [expr {$x + 0.2}] [expr {$ytap + 0.46}]
+        }
     }
 }
 
-# Drop VB1 from the MSOURCEB1 drain to its rail
-lassign [strap MSOURCEB1 0 high] y1 y2
-set xvb1 [strip MSOURCEB1 [last MSOURCEB1 0]]
-via via2 $xvb1 [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
-rect metal3 [expr {$xvb1 - 0.2}] [expr {$bus(VB1) - 0.2}] [expr {$xvb1 + 0.2}] $y2
-via via3 $xvb1 $bus(VB1) 0.4 0.4
+# Drop VB1 from the MSOURCEB1 drain to its rail, clear of the EN input at the right end
+set x [strip MSOURCEB1 [expr {[last MSOURCEB1 0] - 4}]]
+drop VB1 $x [lift $x [strap MSOURCEB1 0 high]]
 
-# Run VBUF from the replica through the MSOURCEBUF drain up to the CBUF top plate
-set xvbuf [strip MSOURCEBUF 0]
-lassign [strap MSOURCEBUF 0 high] y1 y2
-via via2 $xvbuf [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
-set y [expr {[get MREPLICABUF top] - 0.3}]
-via {via1 via2} [strip MREPLICABUF 0] $y 0.2 0.4
-rect metal2 [expr {[strip MREPLICABUF 0] - 0.15}] [expr {$y - 0.35}] [expr {$xvbuf + 0.15}] [expr {$y + 0.35}]
-passive cap_cmim CBUF 122 166
-set ycbuf [expr {[get CBUF y1] - 3.0}]
-rect metal3 [expr {$xvbuf - 0.2}] [expr {$y - 0.2}] [expr {$xvbuf + 0.2}] $ycbuf
-pin VBUF metal3 [expr {$xvbuf - 0.2}] [expr {$yntapm + 2.0}] [expr {$xvbuf + 0.2}] [expr {$yntapm + 3.0}]
-rect metal6 [expr {$xvbuf - 1.0}] [expr {$ycbuf - 1.5}] [expr {$xvbuf + 1.0}] [expr {[get CBUF y1] + 2.0}]
-rect metal5 [expr {$xvbuf - 1.0}] [expr {$ycbuf - 1.5}] [expr {$xvbuf + 1.0}] [expr {$ycbuf + 1.5}]
-via via5 $xvbuf [expr {$ycbuf + 0.6}] 1.0 1.0
-via {via3 via4} $xvbuf [expr {$ycbuf - 0.7}] 0.6 0.6
-rect metal3 [expr {$xvbuf - 0.2}] [expr {$ycbuf - 1.0}] [expr {$xvbuf + 0.2}] $ycbuf
+# Run VB3R from the MSOURCEB3 drain down to the MB3R diode and across to RB3
+diode MB3R
+set x [strip MSOURCEB3 [last MSOURCEB3 0]]
+lassign [strap MB3R 0 high] y1 y2
+set y [expr {($y1 + $y2) / 2.0}]
+vline metal3 $x $y [lift $x [strap MSOURCEB3 0 high]]
+via via2 $x $y 0.3 [expr {$y2 - $y1}]
+passive rppd RB3 188.5 [expr {$y - 0.33}]
+rect metal2 [expr {$x - 0.15}] $y1 [expr {[get RB3 x] + 0.3}] $y2
 
-# Place CPBIAS above the mirror row, PBIAS on its bottom plate and VDD on its top plate
-set xdrop [strip MPDIODE 3]
-passive cap_cmim CPBIAS [expr {$xdrop - 10.6}] 140
-rect metal5 [expr {$xdrop - 1.5}] [expr {[get CPBIAS y1] - 3.0}] [expr {$xdrop + 1.5}] [expr {[get CPBIAS y1] + 0.5}]
-via {via3 via4} $xdrop [expr {[get CPBIAS y1] - 2.2}] 0.6 0.6
-rect metal3 [expr {$xdrop - 0.2}] [expr {$ypbias - 0.2}] [expr {$xdrop + 0.2}] [expr {[get CPBIAS y1] - 1.9}]
-set x [expr {[get CPBIAS x2] - 4.0}]
-rect metal6 [expr {$x - 1.0}] [expr {$yvdd - 1.0}] [expr {$x + 1.0}] [expr {[get CPBIAS y1] + 3.0}]
-rect metal5 [expr {$x - 1.0}] [expr {$yvdd - 1.0}] [expr {$x + 1.0}] [expr {$yvdd + 1.0}]
-via via5 $x [expr {$yvdd + 0.2}] 1.0 1.0
-via via4 [expr {$x + 0.6}] $yvdd 0.6 0.4
-
-# Place CPTRIM left of the array, PTRIM on its bottom plate and VDD on its top plate
-passive cap_cmim CPTRIM 103 30
-set y [expr {[get CPTRIM y2] - 2.0}]
-rect metal5 [expr {[get CPTRIM x2] - 0.5}] [expr {$y - 1.5}] [expr {[get CPTRIM x2] + 2.5}] [expr {$y + 1.5}]
-via {via3 via4} [expr {[get CPTRIM x2] + 1.6}] $y 0.6 0.6
-rect metal4 [expr {[get CPTRIM x2] + 1.3}] [expr {$y - 0.3}] [expr {$xptrim + 0.2}] [expr {$y + 0.3}]
-via via3 $xptrim $y 0.4 0.6
-set x [expr {[get CPTRIM x1] + 8.0}]
-rect metal6 [expr {$x - 1.0}] 3.5 [expr {$x + 1.0}] [expr {[get CPTRIM y1] + 3.0}]
-rect metal5 [expr {$x - 1.0}] 3.5 [expr {$x + 1.0}] 5.5
-via via5 $x 4.5 1.0 1.0
-via via4 [expr {$x + 0.6}] 4.5 0.6 0.4
-
-# Place RB3 from the VG2 rail up to VB3, with CB3 on its top end
-passive rppd RB3 188.5 91.5
+# Run VB3 from the top of RB3 down to its rail and up to the CB3 top plate
+passive cap_cmim CB3 160 166
 set xvb3 [expr {[get RB3 x] + 1.2}]
-via {via2 via3} [get RB3 x] [get RB3 low] 0.4 0.4
-rect metal3 [expr {[get RB3 x] - 0.2}] [expr {$bus(VG2) - 0.2}] [expr {[get RB3 x] + 0.2}] [get RB3 low]
-via via3 [get RB3 x] $bus(VG2) 0.4 0.4
-rect metal2 [expr {[get RB3 x] - 0.3}] [expr {[get RB3 high] - 0.3}] [expr {$xvb3 + 0.2}] [expr {[get RB3 high] + 0.3}]
+rect metal2 [expr {[get RB3 x] - 0.3}] [expr {[pad RB3 high] - 0.3}] [expr {$xvb3 + 0.2}] [expr {[get RB3 high] + 0.3}]
 via via2 $xvb3 [get RB3 high] 0.4 0.4
-passive cap_cmim CB3 158 166
 set y [expr {[get CB3 y1] + 10.0}]
 rect metal6 [expr {[get CB3 x2] - 2.0}] [expr {$y - 1.0}] [expr {$xvb3 + 1.5}] [expr {$y + 1.0}]
 rect metal5 [expr {$xvb3 - 1.0}] [expr {$y - 1.5}] [expr {$xvb3 + 1.5}] [expr {$y + 1.5}]
 via via5 [expr {$xvb3 + 0.5}] $y 1.0 1.0
 via {via3 via4} $xvb3 [expr {$y - 1.0}] 0.4 0.4
-rect metal3 [expr {$xvb3 - 0.2}] [expr {$bus(VB3) - 0.2}] [expr {$xvb3 + 0.2}] [expr {$y - 0.8}]
-via via3 $xvb3 $bus(VB3) 0.4 0.4
+vline metal3 $xvb3 $bus(VB3) [expr {$y - 1.0}]
+tie VB3 $xvb3
+
+# Run VBUF from the replica up the left edge through the MSOURCEBUF drain to the CBUF top plate
+passive cap_cmim CBUF 130 166
+set xvbuf 127.2
+set y [expr {[get MREPLICABUF top] - 0.3}]
+via via1 [strip MREPLICABUF 0] $y 0.2 0.4
+rect metal2 [expr {$xvbuf - 0.15}] [expr {$y - 0.35}] [expr {[strip MREPLICABUF 0] + 0.15}] [expr {$y + 0.35}]
+via via2 $xvbuf $y 0.3 0.4
+lassign [strap MSOURCEBUF 0 high] y1 y2
+rect metal2 [expr {$xvbuf - 0.15}] $y1 [strip MSOURCEBUF 0] $y2
+lift $xvbuf [list $y1 $y2]
+set ycbuf [expr {[get CBUF y1] - 3.0}]
+vline metal3 $xvbuf $y $ycbuf
+pin VBUF metal3 [expr {$xvbuf - 0.2}] 150.0 [expr {$xvbuf + 0.2}] 151.0
+rect metal5 [expr {$xvbuf - 1.0}] [expr {$ycbuf - 1.5}] [expr {$xvbuf + 1.0}] [expr {$ycbuf + 1.5}]
+via {via3 via4} $xvbuf [expr {$ycbuf - 0.7}] 0.6 0.6
+via via5 $xvbuf [expr {$ycbuf + 0.6}] 1.0 1.0
+rect metal6 [expr {$xvbuf - 1.0}] [expr {$ycbuf - 0.5}] [expr {[get CBUF x1] + 2.0}] [expr {[get CBUF y1] + 2.0}]
 
 # Tie the CBUF and CB3 bottom plates up to the VSS ring
 foreach name {CBUF CB3} {
@@ -874,11 +967,36 @@ foreach name {CBUF CB3} {
     via via4 $x 198.5 0.6 0.6
 }
 
-# Draw the rails between the blocks on Metal4
-rect metal4 30.0 [expr {$bus(VB1) - 0.25}] [expr {$xvb1 + 0.2}] [expr {$bus(VB1) + 0.25}]
-rect metal4 [expr {[get CG2 x1] + 5.0}] [expr {$bus(VG2) - 0.25}] [expr {[get RB3 x] + 0.2}] [expr {$bus(VG2) + 0.25}]
-rect metal4 [expr {[strip MSINK 0] - 0.2}] [expr {$bus(VB3) - 0.25}] [expr {$xvb3 + 0.2}] [expr {$bus(VB3) + 0.25}]
-rect metal4 [expr {[strip MOFF2 0] - 0.2}] [expr {$bus(EN) - 0.25}] [expr {$xin + 0.2}] [expr {$bus(EN) + 0.25}]
+# Place CPBIAS over the mirror rows, PBIAS on its bottom plate and VDD on its top plate
+set x $xlink
+passive cap_cmim CPBIAS [expr {$x - 10.0}] 130.0
+vline metal3 $x $ypbias1 [expr {[get CPBIAS y1] - 1.9}]
+via {via3 via4} $x [expr {[get CPBIAS y1] - 2.2}] 0.6 0.6
+rect metal5 [expr {$x - 1.5}] [expr {[get CPBIAS y1] - 3.0}] [expr {$x + 1.5}] [expr {[get CPBIAS y1] + 0.5}]
+set x [expr {[get CPBIAS x2] - 6.5}]
+rect metal6 [expr {$x - 1.0}] [expr {$yvdd - 1.0}] [expr {$x + 1.0}] [expr {[get CPBIAS y1] + 3.0}]
+rect metal5 [expr {$x - 1.0}] [expr {$yvdd - 1.0}] [expr {$x + 1.0}] [expr {$yvdd + 1.0}]
+via via5 $x [expr {$yvdd + 0.2}] 1.0 1.0
+via via4 [expr {$x + 0.6}] $yvdd 0.6 0.4
+
+# Place CPTRIM left of the array, PTRIM on its bottom plate and VDD on its top plate
+passive cap_cmim CPTRIM 104 35.5
+set y [expr {[get CPTRIM y2] - 2.0}]
+rect metal5 [expr {[get CPTRIM x2] - 0.5}] [expr {$y - 1.5}] [expr {[get CPTRIM x2] + 2.5}] [expr {$y + 1.5}]
+via {via3 via4} [expr {[get CPTRIM x2] + 1.6}] $y 0.6 0.6
+hline metal4 $y [expr {[get CPTRIM x2] + 1.3}] $xptrim 0.3
+via via3 $xptrim $y 0.4 0.6
+set x [expr {[get CPTRIM x2] - 5.0}]
+rect metal6 [expr {$x - 1.0}] 3.5 [expr {$x + 1.0}] [expr {[get CPTRIM y1] + 3.0}]
+rect metal5 [expr {$x - 1.0}] 3.5 [expr {$x + 1.0}] 5.5
+via via5 $x 4.5 1.0 1.0
+via via4 [expr {$x + 0.6}] 4.5 0.6 0.4
+
+# Draw the bias rails on Metal4 from end to end of what lands on them
+foreach net [array names reach] {
+    set xs [lsort -real $reach($net)]
+    hline metal4 $bus($net) [lindex $xs 0] [lindex $xs end] 0.25
+}
 
 # Write the GDS
 select top cell
