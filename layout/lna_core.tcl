@@ -505,9 +505,10 @@ foreach {name net} {MSINK VB3 MOFF2 EN} {
 }
 
 # Place CC2 over RD, CC1 over CDIV, and CTANK above them
-passive cap_cmim CC2 88.0 138.0
+# CC1 and CC2 stand about 17 um clear of RD and RL2, so that both resistors can grow by half.
+passive cap_cmim CC2 88.0 152.0
 passive cap_cmim CDIV 102.0 125.0
-passive cap_cmim CC1 102.0 138.0
+passive cap_cmim CC1 102.0 152.0
 passive cap_cmim CTANK 88.0 166.0
 
 # Join the RD top to the CC2 top plate (inject)
@@ -539,9 +540,9 @@ set y [expr {[get CC2 y1] + 2.3}]
 vline metal3 $xout $yout $y
 via {via3 via4} $xout $y 0.6 0.6
 rect metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {[get CC2 x1] + 0.6}] [expr {[get CC2 y2] - 1.0}]
-pin OUT metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {$xout + 1.4}] [expr {[get CTANK y1] - 1.8}]
-via via5 [expr {$xout + 0.4}] [expr {[get CTANK y1] - 2.8}] 1.0 1.0
-rect metal6 [expr {$xout - 0.6}] [expr {[get CTANK y1] - 3.5}] [expr {[get CTANK x1] + 2.0}] [expr {[get CTANK y1] + 3.5}]
+pin OUT metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {$xout + 1.4}] [expr {[get CTANK y1] + 0.5}]
+via via5 [expr {$xout + 0.4}] [expr {[get CTANK y1] - 0.3}] 1.0 1.0
+rect metal6 [expr {$xout - 0.6}] [expr {[get CTANK y1] - 1.3}] [expr {[get CTANK x1] + 2.0}] [expr {[get CTANK y1] + 3.5}]
 rect metal6 [expr {[get CC1 x1] + 2.0}] [expr {[get CC1 y2] - 1.5}] [expr {[get CC1 x1] + 4.5}] [expr {[get CTANK y1] + 1.5}]
 set x [expr {[get CTANK x1] + 12.0}]
 rect metal5 [expr {$x - 1.5}] [expr {[get CTANK y2] - 0.5}] [expr {$x + 1.5}] 199.5
@@ -826,7 +827,7 @@ set p sg13_lv_pmos
 set yf 99.5
 set ym1 [expr {$yf + 6.5}]
 set ym2 [expr {$yvdd + 2.0}]
-mos MREPLICABUF $n 128.0 $yf
+mos MREPLICABUF $n 125.0 $yf
 mos MFEED $n [expr {[get MREPLICABUF x2] + 1.5}] $yf
 mos MREF $n [expr {[get MFEED x2] + 1.5}] $yf
 mos MFEEDTRIM $n [expr {[get MREF x2] + 1.5}] $yf
@@ -835,7 +836,7 @@ mos MPDIODE $p 128.0 $ym1
 mos MSOURCEB1 $p [expr {[get MPDIODE x2] + 1.0}] $ym1
 mos MSOURCEBUF $p 128.0 $ym2
 mos MSOURCEB3 $p [expr {[get MSOURCEBUF x2] + 1.0}] $ym2
-mos MB3R $n [expr {[strip MSOURCEB3 [last MSOURCEB3 0]] + 1.3}] $yf
+mos MB3R $n [expr {[strip MSOURCEB3 [last MSOURCEB3 0]] + 3.3}] $yf
 
 # Tap the feed row into a VSS rail out to the ring
 set yrail [expr {$yf - 1.8}]
@@ -872,7 +873,8 @@ set x [strip MENABLE 0]
 drop EN $x [gatepin MENABLE $x]
 
 # Run PTRIM from the MFEEDTRIM drain down, across on Metal4 and up to the PTRIM diode
-set x [strip MFEEDTRIM [last MFEEDTRIM 0]]
+# The drop takes the second drain strip, clear of the IREF line and of the inverters' EN input.
+set x [strip MFEEDTRIM 2]
 set yjog 80.0
 vline metal3 $x $yjog [lift $x [strap MFEEDTRIM 0 high]]
 hline metal4 $yjog $xptrimup $x 0.25
@@ -944,7 +946,7 @@ tie VB3 $xvb3
 
 # Run VBUF from the replica up the left edge through the MSOURCEBUF drain to the CBUF top plate
 passive cap_cmim CBUF 130 166
-set xvbuf 127.2
+set xvbuf 124.2
 set y [expr {[get MREPLICABUF top] - 0.3}]
 via via1 [strip MREPLICABUF 0] $y 0.2 0.4
 rect metal2 [expr {$xvbuf - 0.15}] [expr {$y - 0.35}] [expr {[strip MREPLICABUF 0] + 0.15}] [expr {$y + 0.35}]

@@ -106,7 +106,7 @@ mismatch).
 |---|---|
 | xschem/ | the leaf schematics lna_amp, lna_comp, lna_bias and lna_buf |
 | netlist/ | lna_core, lna_top, the inductor model and the trim code |
-| layout/ | the Magic script that draws lna_core, and the EXTBlock step for its rppd resistors |
+| layout/ | the Magic script that draws lna_core, and the EXTBlock step for its rppd and rhigh resistors |
 | bench/ | one ngspice testbench per measurement, with its post-processing script |
 | python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -68,24 +68,29 @@ IIP3 against code at tt, from doc/trim_search.csv (`make trim`).
 ![Layout of lna_core](img/lna_core_layout.png)
 
 The core is drawn by layout/lna_core.tcl in Magic (`make layout`) inside its own VSS and VDD rings. The
-amplifier with CIN and CEX is on the left, the compensator with CC1, CC2 and CDIV in the middle, and
-the bias with the trim array at the lower right. The 35 trim units sit common-centroid in a 7 by 5
-array inside a ring of dummies. The figures below come from `signoff run signoff/lna_core.toml`, which
-checks the core on its own at the five corners.
+amplifier is on the left, with CIN at the foot, CEX and M1 under M1C in the middle and CCASCODE with
+its divider at the top. The compensator stands in the middle, with CC1, CC2, CDIV and CTANK over
+RL2 and RD, and the bias is on the right, the two PMOS mirror rows over the feed row and the trim
+array at the lower right. The 35 trim units sit common-centroid in a 7 by 5 array inside a ring of
+dummies. The figures below come from `signoff run signoff/lna_core.toml`, which checks the core on
+its own at the five corners.
 
 | Check | Result |
 |---|---|
 | Size | 199 by 199 um (39,601 um2) |
 | DRC, the kit's KLayout deck | no violation (density and antenna rules are not run) |
-| LVS, Magic and netgen | 84 devices and 11 ports match |
-| Extracted wiring capacitance | 862 fF in all, of which 35 fF touch OUT, 11 fF G and 41 fF S |
-| Compensator current, code 7 over code 0 | 1.547 (ss_hot) to 1.576 (ss_cold), 1.567 at tt, against 1.50 to 1.65 |
+| LVS, Magic and netgen | 74 devices (parallel ones merged) and 36 nets match |
+| Extracted wiring capacitance | 1015 fF in all, of which 60 fF touch OUT, 14 fF G and 33 fF S |
+| Extracted netlist | 439 devices, one for each finger of a MOSFET |
+| Compensator current, code 7 over code 0 | 1.228 (ss_hot) to 1.257 (ss_cold), 1.250 at tt, against 1.19 to 1.30 |
 
 The compensator current in the last row is the rise of the supply current over its value with EN low,
-with OUT fed from its own source, so that M1's current stays out (bench/trim_span.spice). Its bounds
-lie 3 to 5 % outside the schematic's spread over the corners. With the bit-2 group cut off from its
-switch the ratio falls to about 1.25, and tests/faults/layout_bit2_drain_via.patch checks that the row
-and LVS both catch that.
+with OUT fed from its own source, so that M1's current stays out (bench/trim_span.spice). M3's sink
+is not trimmed, so the code moves only M2's share and the ratio sits well under the 35/21 of the
+units. Its bounds lie 3 to 4 % outside the schematic's spread over the corners, and the layout gives
+the schematic's figures within 0.0002. With the bit-2 group cut off from its switch the ratio falls
+to 1.10 to 1.11, and tests/faults/layout_bit2_drain_via.patch checks that the row and LVS both catch
+that.
 
 ## Not yet covered
 
