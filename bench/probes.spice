@@ -1,7 +1,8 @@
 * Saturation probes of the signal-path devices
 
 * Copy one device's terminal voltages onto an unloaded twin, whose operating-point values ngspice
-* can save in a transient. The drawn core renumbers its own devices, so they can't be probed.
+* can save in a transient. The drawn core renumbers its own devices, so they can't be probed, and
+* its inner nets carry the flat names of the extraction (xamp_casc for xamp/CASC).
 .subckt twin_nmos d g s b w=1u l=0.13u ng=1
 ed dt 0 d 0 1
 eg gt 0 g 0 1
@@ -11,11 +12,11 @@ xm dt gt st bt sg13_lv_nmos w={w} l={l} ng={ng}
 .ends twin_nmos
 
 * Twins, sized as the schematics
-xtwin_m1 xtop.xcore.xamp.casc xtop.xcore.xamp.gate xtop.s 0 twin_nmos w=120u l=0.13u ng=24
-xtwin_m1c out xtop.xcore.xamp.cascodegate xtop.xcore.xamp.casc 0 twin_nmos w=240u l=0.13u ng=48
-xtwin_m2 xtop.xcore.xcomp.drain2 xtop.xcore.xcomp.gate2 xtop.xcore.xcomp.source2 0 twin_nmos w=10.4u l=0.35u ng=4
-xtwin_m3 vdd xtop.xcore.xcomp.drain2 xtop.xcore.xcomp.source3 0 twin_nmos w=150u l=0.5u ng=30
-xtwin_msink xtop.xcore.xcomp.source3 xtop.xcore.vb3 0 0 twin_nmos w=100u l=0.5u ng=20
+xtwin_m1 xtop.xcore.xamp_casc xtop.xcore.xamp_gate xtop.s 0 twin_nmos w=120u l=0.13u ng=24
+xtwin_m1c out xtop.xcore.xamp_cascodegate xtop.xcore.xamp_casc 0 twin_nmos w=240u l=0.13u ng=48
+xtwin_m2 xtop.xcore.xcomp_drain2 xtop.xcore.xcomp_gate2 xtop.xcore.xcomp_source2 0 twin_nmos w=10.4u l=0.35u ng=4
+xtwin_m3 vdd xtop.xcore.xcomp_drain2 xtop.xcore.xcomp_source3 0 twin_nmos w=150u l=0.5u ng=30
+xtwin_msink xtop.xcore.xcomp_source3 xtop.xcore.vb3 0 0 twin_nmos w=100u l=0.5u ng=20
 xtwin_m4 vdd out xtop.xbuf.source xtop.xbuf.source twin_nmos w=160u l=0.13u ng=32
 xtwin_m5 xtop.xbuf.source xtop.vbuf 0 0 twin_nmos w=512u l=0.13u ng=128
 

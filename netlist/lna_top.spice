@@ -15,11 +15,6 @@ xld OUT VDD ind_q10 l=3.5n
 * Mixer input
 cmixer OUT VSS 200f
 
-* Estimated wire loads until the core is extracted
-cwire_out OUT VSS 30f
-cwire_g G VSS 15f
-cwire_s S VSS 15f
-
 xcore G S OUT IREF EN T2 T1 T0 VBUF VDD VSS lna_core
 xbuf OUT RFOUT VBUF VDD VSS lna_buf
 .ends lna_top
