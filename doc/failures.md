@@ -101,3 +101,26 @@ and that drift is part of why the cancellation moves over the corners.
   the netlist part keeps the whole waveform. The drawn core renumbers its devices, so the headroom
   bench reads unloaded twins of the signal-path devices (bench/probes.spice), driven by the real
   devices' terminal voltages.
+
+## Layout of the core
+
+Each was found by `signoff run signoff/lna_core.toml` or by a scratch extraction with
+`signoff extract signoff/lna_core.toml lna_core`, and fixed in layout/lna_core.tcl.
+
+- Tcl's integer division truncated w/ng, so a 180 um device in 24 fingers was drawn with 7 um fingers
+  instead of 7.5 um. Sizes are now divided as doubles.
+- Magic writes its rppd and rhigh cells without EXTBlock (and rhigh without nSD), so RBIAS, RP and RG2
+  vanished when the GDS was read back. layout/extblock.py adds the missing layers after Magic.
+- Magic puts a tap's cuts on a fixed grid with no border, which broke Cnt.c and Cnt.g2 at the strip
+  ends. Taps are drawn with 0.1 um of diffusion around the contact area.
+- The trim switch row reached VDD only through its well, which LVS reports as an open. The VDD
+  collector was extended to the row's rail.
+- Tap vias on every track shorted every trim drain to VDD. They are placed on the VDD track only.
+- M3 overlapped MOFF2 (Gat.f, Cnt.j), because the row height ignored MOFF2's taller fingers.
+- In the redraw for the reworked circuit: EN shorted to VB1 where MSOURCEB1's drop crossed the
+  inverter column; ENABLESOURCE open because its strap started on a drain strip; MSOURCEBUF's gate
+  off PBIAS; TopMetal1 tabs of 1.6 um too narrow (TM1.a, TV1.d); stacked 0.3 um vias too small for
+  Metal2 area (M2.d); two Metal3 lines too close (M3.b). A grown copy of every size, checked against
+  a grown netlist, found four more collisions, which were moved apart so that later resizes fit.
+- The hand-drawn lna_bias sheet first lost MTRIMOFF, whose name began like the trim units'. LVS of
+  the drawn core found the extra PMOS on EN, and the device was restored.
