@@ -9,8 +9,8 @@
 xlg RFIN G ind_q10 l=4.65n
 xls S VSS ind_q10 l=1.1n
 
-* Output tank, about 1.3 pF on OUT
-xld OUT VDD ind_q10 l=3.5n
+* Output tank, about 1.35 pF on OUT, with its S21 peak at 2.26 GHz at tt
+xld OUT VDD ind_q10 l=3.55n
 
 * Mixer input
 cmixer OUT VSS 200f

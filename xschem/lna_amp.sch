@@ -33,29 +33,31 @@ C {lab_pin.sym} 0 220 0 1 {name=l9 lab=GATE}
 C {lab_pin.sym} 0 280 0 1 {name=l10 lab=S}
 T {0.86 pF, about 1.1 pF with Cgs:
 wT,eff/w0 near 2.5, Re(Zin) 50 ohm} 130 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=M1C l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=M1C l=0.13u w=360u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -50 0 0 {name=l11 lab=CASCODEGATE}
 C {lab_pin.sym} 120 -80 0 1 {name=l12 lab=OUT}
 C {lab_pin.sym} 120 -20 0 1 {name=l13 lab=CASC}
 C {lab_pin.sym} 120 -50 0 1 {name=l14 lab=VSS}
-T {twice M1: its lower Vgs leaves
-M1 its Vds at ss 105 C} 250 -40 0 0 0.2 0.2 {}
+T {three times M1. Its lower Vgs raises M1's
+drain, which sets most of M1's own IM3,
+and its source node moves less} 250 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -150 0 0 {name=RPHIGH w=4.0u l=1.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 300 -120 0 1 {name=l16 lab=OUT}
-C {sg13g2_pr/rsil.sym} 450 -150 0 0 {name=RPSIL w=0.5u l=40u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 450 -150 0 0 {name=RPSIL w=0.5u l=42u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -180 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 450 -120 0 1 {name=l18 lab=OUT}
-T {250 ohm across the tank. Their drifts with
+T {255 ohm across the tank. Their drifts with
 temperature cancel, and the pair rises 15 %
 at the slow corners, where M1's gm is low,
 and falls 21 % at the fast ones} 410 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 -150 0 0 {name=CTANK model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 -150 0 0 {name=CTANK model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -180 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 650 -120 0 1 {name=l20 lab=VSS}
-T {0.84 pF, tank Q near 2.5 with 3.5 nH.
-Centred so that the products at 2.2 and
-2.5 GHz see nearly equal impedance} 740 -100 0 0 0.2 0.2 {}
+T {0.54 pF, tank Q near 2.5 with 3.55 nH.
+MIM is two fifths of the tank, so the MIM and
+device corners partly cancel and the S21
+peak stays within 2.21 to 2.30 GHz} 740 -100 0 0 0.2 0.2 {}
 T {cascode gate bias} 900 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=RCASCODETOP w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 70 0 1 {name=l21 lab=VDD}

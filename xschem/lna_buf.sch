@@ -11,13 +11,24 @@ C {iopin.sym} -300 -140 0 0 {name=p3 lab=VBUF}
 C {iopin.sym} -300 -100 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -60 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M4 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -100 0 0 {name=l1 lab=OUT}
+C {lab_pin.sym} 80 -100 0 0 {name=l1 lab=GATE}
 C {lab_pin.sym} 120 -130 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=SOURCE}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=SOURCE}
 T {body on its source, no body effect,
-1/gm near 18 ohm. A wider M4 feeds more
-of its own distortion back into OUT} 250 -90 0 0 0.2 0.2 {}
+1/gm near 18 ohm. Its gate current carries
+IM3 in proportion to its width, and that
+IM3 reaches OUT in quadrature with the
+amplifier's own, so the products at 2.2
+and 2.5 GHz part as the tank tilts} 250 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -250 0 0 {name=RGATE w=2u l=2.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -280 0 1 {name=l16 lab=OUT}
+C {lab_pin.sym} -100 -220 0 1 {name=l17 lab=GATE}
+T {310 ohm. With M4's input capacitance it
+turns the buffer's IM3 at OUT about 50 deg
+towards the amplifier's, which keeps the
+two products within 2 dB at tt. It costs
+0.8 dB of S21} 30 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1000 -150 0 0 {name=DISOLATION model=isolbox l=28u w=14u spiceprefix=X}
 C {lab_pin.sym} 1000 -210 0 1 {name=l11 lab=SOURCE}
 C {lab_pin.sym} 1000 -150 0 1 {name=l12 lab=SOURCE}

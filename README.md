@@ -11,7 +11,7 @@ the Linearity of CMOS LNA Using the Post IM3 Compensator" (sections II and III).
 ## Block diagram
 
 ```
-              Lg (3 nH)          lna_core                                           Ld (8 nH)
+              Lg (4.65 nH)       lna_core                                           Ld (3.55 nH)
 RFIN ───LLLL─── G ──┬── Cin ─┬─ M1 ── M1c ──────────────────── OUT ──┬──── LLLL ──── VDD
                     │       Cex │ lna_amp            Rp to VDD ────────┤
               Ls (1.1 nH)      S                                     ├── 200 fF (mixer)
@@ -20,7 +20,7 @@ VSS ────LLLL─── S ──┘                                       
                                          Cdiv  RL2
                       lna_bias  IREF ─► VB1  VG2  VB3  VBUF, trim T2..T0, EN
                                                                      │
-                      lna_buf   OUT ── M4 (follower) ── Cout ── RFOUT (50 ohm)
+                      lna_buf   OUT ── Rgate ── M4 (follower) ── Cout ── RFOUT (50 ohm)
 ```
 
 Lg, Ls and Ld are lumped models with a Q of 10 at 2.35 GHz (netlist/ind_q10.spice) and sit outside

@@ -19,7 +19,7 @@ them, since signoff/lna.toml does not simulate the drawn core yet. No figure com
 | OUT load | 200 fF (mixer input) |
 | IREF | 50 uA x (T + 273.15)/300.15, sunk into the IREF diode |
 | EN, T2..T0 | static CMOS levels, 0 or VDD |
-| Off-core parts | Lg 3 nH, Ls 1.1 nH, Ld 8 nH, each with a Q of 10 at 2.35 GHz |
+| Off-core parts | Lg 4.65 nH, Ls 1.1 nH, Ld 3.55 nH, each with a Q of 10 at 2.35 GHz |
 
 ## Electrical characteristics
 

@@ -101,3 +101,86 @@ and that drift is part of why the cancellation moves over the corners.
   the netlist part keeps the whole waveform. The drawn core renumbers its devices, so the headroom
   bench reads unloaded twins of the signal-path devices (bench/probes.spice), driven by the real
   devices' terminal voltages.
+
+## Product split hidden by an off-centre tank
+
+The first rework put the S21 peak at 2.15 GHz (Ld 3.5 nH, CTANK 0.84 pF). Retuned to a 2.32 GHz peak
+(Ld 2.99 nH) with nothing else changed, the products with the compensator off lay 4.61 dB apart at tt
+and IIP3 off fell from +4.19 to +3.49 dBm (probe deck made from the iip3 bench's run folder, states
+off only). The low tank had balanced the split by weighting the 2.2 GHz product up.
+
+The cause is the buffer. Replacing it by a linear load of the same admittance at 2.35 GHz (its input
+fed from a copy of OUT) gave +6.79 dBm at tt and +9.06 dBm at ff_cold against +4.19 and +4.39 dBm
+with M4 on OUT. Subtracting the two phasors at each product shows that M4's IM3 at OUT is as large as
+the amplifier's own and lies 86 and 30 degrees from it at 2.2 and 2.5 GHz. M4's gate current is
+capacitive, so its IM3 is in quadrature with the transconductance IM3 of M1, and the tank's phase at
+the two tones turns the pair in opposite directions for the two products. Any output-side term of
+that size parts the products once the tank is centred.
+
+A 310 ohm rppd (RGATE) now feeds M4's gate. With M4's input capacitance it delays the buffer's drive
+and its returned current by about 50 degrees in all, which brings its IM3 closer to the amplifier's.
+The split at tt fell from 2.66 to 1.13 dB as the resistor went from 0 to 500 ohm on a probe design with
+M4 at 60 um, and each 45 ohm costs about 0.2 dB of S21. CTANK went from 0.84 to 0.54 pF with Ld 3.55 nH, so
+that the MIM and device corners move the tank less (S21 peak 2.21 to 2.30 GHz over the corners, against
+2.21 to 2.33 GHz with 0.84 pF). On this design the buffer's IM3 lies 37 and -17 degrees from the
+amplifier's at 2.2 and 2.5 GHz, at 0.8 of its size. Results are in the table of the last note.
+
+## IM3 slope above 3.05
+
+On main the slope with the compensator off was 3.053 at tt, 3.100 at ff_cold and 3.074 at ff_hot
+(`signoff sim signoff/lna.toml iip3`, five corners). Two sources were found with probe decks.
+
+- M4's gate and drain both sit at VDD, so OUT's swing takes the gate-drain overlap into
+  accumulation. Driven alone by an ideal two-tone source of 145 mV a tone at its gate, the buffer's
+  IM3 gate current has a slope of 3.09 at tt and 3.13 at ff_cold, and 3.00 with its drain at an ideal
+  1.8 V.
+- M1's own IM3 is set mostly by its drain swing at CASC. With M1c replaced by an ideal cascode that
+  holds CASC at its DC level, IIP3 off rose from +6.79 to +10.67 dBm at tt (linear buffer), and with
+  a linear 19 ohm cascode to +7.57 dBm.
+
+M1c went from 240 to 360 um. Its lower Vgs raises M1's drain by 33 mV and its larger gm lowers the
+CASC swing. RGATE lowers the buffer's share of the IM3 at OUT, so its steeper slope counts for less.
+
+## AC-coupled gate for M4
+
+M4's gate was driven through 2 pF from OUT and biased through 10 kohm from an ideal level 0.15 V below
+VDD (probe deck, M1c 240 um, S21 peak at 2.27 GHz). The slope at tt fell from 3.067 to 3.035, but S21
+fell by 0.7 dB (from 12.89 to 12.16 dB at 2.4 GHz) and the split at tt stayed at 3.24 dB. The lower
+gate takes M5's Vds. Driven alone at ss_hot, the buffer still worked with its gate 0.1 V low, but with
+0.2 V M5 left saturation at the trough of SOURCE and the slope fell to 2.61. The idea was not
+kept.
+
+## Super source follower
+
+A drain resistor on M4 (15 or 25 ohm) with its drain coupled through 2 pF to M5's gate lets M5 carry
+the load current, which raised S21 by 1.1 to 1.5 dB at tt (probe deck, M1c 480 um). The resistor drops
+M4's drain below its gate, so the overlap accumulates further, and the slope with the compensator off
+rose to 3.263 and 3.542. It was not kept.
+
+## Buffer width against S21
+
+M4's IM3 gate current is proportional to its width. Driven alone at tt, 80 um gave 6.6 dB less IM3
+than 160 um and 1.0 dB less gain, and 20 % more sink current gave 1.2 dB less IM3 and 0.2 dB more gain.
+Keeping the split within 2 dB at the fast corners would take M4 near 40 um, about 2 dB less S21 by
+extrapolation of that sweep, which the ss_cold limit can't spare, so M4 stays at 160 um.
+
+## Second rework at the five corners
+
+Compensator off, the chosen code, `signoff sim signoff/lna.toml iip3`, sparam and headroom at the five
+corners, with the bias as it is on this branch.
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| IIP3 off (dBm) | +5.10 | +4.04 | +4.63 | +5.92 | +5.74 |
+| Steepest IM3 slope off | 3.023 | 3.026 | 2.988 | 3.028 | 3.041 |
+| Product split off (dB) | 1.86 | 0.73 | 0.35 | 2.86 | 2.46 |
+| S21 least, 2.3 to 2.4 GHz (dB) | 11.77 | 10.55 | 10.13 | 12.05 | 11.91 |
+| Least Vds less Vdsat, M1, M1c, M4, M5 (mV) | 201, 240, 249, 215 | 84, 222, 287, 65 | 144, 287, 340, 141 | 311, 280, 227, 375 | 242, 232, 177, 308 |
+
+Two targets are still missed. The split at ff_cold and ff_hot exceeds 2 dB, because the amplifier is
+at its most linear there (IIP3 off with a linear buffer +11.2 dBm at ff_cold on a probe
+design), so the buffer's term dominates there. S21 is 1.2 dB under the 13 dB budget at tt, and the ss_cold figure leaves
+only 0.13 dB above the specification's limit until the feed mirror of lna_bias follows IREF. With the
+replica currents made ideal and PTAT in a probe deck, S21 at ss_cold is 10.55 dB, but M5's margin at
+ss_hot falls to 43 mV. A VBUF replica of 5 um instead of 4 um at the same current, with M5 at 640 um,
+brings it to 53 mV in the same probe.
