@@ -5,13 +5,13 @@
 # needs the same edit here. Every trim unit takes the MTRIM entry.
 array set size {
     M1             {120 0.13 24}
-    M1C            {240 0.13 48}
+    M1C            {360 0.13 72}
     CIN            {63 63}
     CEX            {24 24}
-    CTANK          {23.7 23.7}
+    CTANK          {19 19}
     RBIAS          {0.5 60}
     RPHIGH         {4 1.2}
-    RPSIL          {0.5 40}
+    RPSIL          {0.5 42}
     RCASCODETOP    {0.5 40}
     RCASCODEBOTTOM {0.5 60}
     MCASCODEDIODE1 {1 0.13 1}
