@@ -14,8 +14,8 @@ xm dt gt st bt sg13_lv_nmos w={w} l={l} ng={ng}
 xtwin_m1 xtop.xcore.xamp.casc xtop.xcore.xamp.gate xtop.s 0 twin_nmos w=120u l=0.13u ng=24
 xtwin_m1c out xtop.xcore.xamp.cascodegate xtop.xcore.xamp.casc 0 twin_nmos w=240u l=0.13u ng=48
 xtwin_m2 xtop.xcore.xcomp.drain2 xtop.xcore.xcomp.gate2 xtop.xcore.xcomp.source2 0 twin_nmos w=10.4u l=0.35u ng=4
-xtwin_m3 vdd xtop.xcore.xcomp.drain2 xtop.xcore.xcomp.source3 0 twin_nmos w=150u l=0.5u ng=30
-xtwin_msink xtop.xcore.xcomp.source3 xtop.xcore.vb3 0 0 twin_nmos w=100u l=0.5u ng=20
+xtwin_m3 vdd xtop.xcore.xcomp.drain2 xtop.xcore.xcomp.source3 0 twin_nmos w=60u l=0.5u ng=12
+xtwin_msink xtop.xcore.xcomp.source3 xtop.xcore.vb3 0 0 twin_nmos w=80u l=0.5u ng=16
 xtwin_m4 vdd out xtop.xbuf.source xtop.xbuf.source twin_nmos w=160u l=0.13u ng=32
 xtwin_m5 xtop.xbuf.source xtop.vbuf 0 0 twin_nmos w=512u l=0.13u ng=128
 

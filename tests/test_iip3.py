@@ -14,7 +14,9 @@ from synthetic import (POWERS_DBM, cubic_intercept_dbm, load_case, signal, time_
                        write_bench_folder, write_wrdata)
 
 FIGURE_NAMES = ["iip3_dbm", "iip3_off_dbm", "iip3_rise_db", "slope_on", "slope_off",
-                "slope_off_max", "im3_split_off_db", "gain_loss_db", "floor_margin_db"]
+                "slope_off_max", "im3_split_off_db", "gain_loss_db", "floor_margin_db",
+                "inject_ratio_lower", "inject_ratio_upper", "inject_phase_lower_deg",
+                "inject_phase_upper_deg"]
 WORST_CASES = load_case("iip3_worst.toml")["case"]
 
 
@@ -87,6 +89,8 @@ def test_cli_prints_exactly_the_figures(cubic_folder, capsys):
     figures = parse_figures(out)
     assert list(figures) == FIGURE_NAMES
     for name in FIGURE_NAMES:
+        if name.startswith("inject"):
+            continue
         tolerance = expected["slope_tolerance"] if name.startswith("slope") else expected["tolerance_db"]
         assert figures[name] == pytest.approx(expected[name], abs=tolerance), name
 
@@ -192,6 +196,34 @@ def test_gain_loss_from_waveforms(tmp_path):
     assert figures["im3_split_off_db"] == pytest.approx(0.0, abs=expected["tolerance_db"])
 
 
+def test_injection_from_waveforms(tmp_path):
+    case = load_case("iip3_gain_loss.toml")
+    figures = iip3.measure_folder(write_bench_folder(tmp_path, case))
+    expected = case["expected"]
+    for product in ("lower", "upper"):
+        print(product, figures[f"inject_ratio_{product}"], figures[f"inject_phase_{product}_deg"])
+        assert figures[f"inject_ratio_{product}"] == pytest.approx(expected["inject_ratio"], rel=0.01)
+        phase = figures[f"inject_phase_{product}_deg"]
+        assert abs((phase - expected["inject_phase_deg"] + 180) % 360 - 180) < 1.0
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["lower stronger", "upper stronger"])
+def test_injection_keeps_each_product(swap):
+    off = np.array([2e-5 * np.exp(0.3j), 0.1, 0.1j, 3e-5 * np.exp(-1.1j)])
+    injected = {"lower": (0.8, 170.0), "upper": (0.5, -150.0)}
+    if swap:
+        injected = {"lower": injected["upper"], "upper": injected["lower"]}
+    on = off.copy()
+    for index, name in zip(iip3.PRODUCTS, ("lower", "upper")):
+        ratio, phase = injected[name]
+        on[index] = off[index] * (1 + ratio * np.exp(1j * np.radians(phase)))
+    found = iip3.injection(on, off)
+    print(found)
+    for (ratio, phase), name in zip(found, ("lower", "upper")):
+        assert ratio == pytest.approx(injected[name][0], rel=1e-9)
+        assert phase == pytest.approx(injected[name][1], abs=1e-6)
+
+
 # Bad inputs
 
 def test_missing_file_fails(cubic_folder, capsys):
@@ -251,6 +283,18 @@ def test_time_not_increasing_fails(cubic_folder, capsys):
     line = error_line(run_main(cubic_folder, capsys))
     print(line)
     assert "off_m24.txt: time does not increase at point 202" in line
+
+
+def test_injection_without_own_product_fails():
+    off = np.array([0.0, 0.1, 0.1, 3e-5])
+    with pytest.raises(MeasurementError, match="compensator off is zero"):
+        iip3.injection(off + 1e-6, off)
+
+
+@pytest.mark.parametrize("garbage", [np.ones(3), np.array([1, np.inf, 1, 1])], ids=["too short", "not finite"])
+def test_injection_garbled_phasors_fail(garbage):
+    with pytest.raises(MeasurementError, match="need 4 finite phasors"):
+        iip3.injection(garbage, np.ones(4))
 
 
 def test_constant_waveform_fails():

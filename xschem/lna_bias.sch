@@ -23,29 +23,58 @@ C {opin.sym} -400 -80 0 0 {name=p9 lab=VBUF}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREF l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=REFDRAIN}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IREF}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=REFGATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {IREF diode, long l} -20 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=RREF w=0.5u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -180 0 1 {name=l500 lab=IREF}
+C {lab_pin.sym} -200 -120 0 1 {name=l501 lab=REFGATE}
+T {4 kohm. Its drop above the diode
+sets the cascode gates, so every
+feed drain sits 0.17 to 0.32 V up,
+matched to MREF's own} -220 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MREFCASCODE l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 1 {name=l502 lab=REFGATE}
+C {lab_pin.sym} 20 -120 0 1 {name=l503 lab=REFDRAIN}
+C {lab_pin.sym} -20 -150 0 0 {name=l504 lab=IREF}
+C {lab_pin.sym} 20 -150 0 1 {name=l505 lab=VSS}
+T {twice the width of its
+mirror device, low Vgs} -20 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=MFEED l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=PBIAS}
+C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=FEEDDRAIN}
 C {lab_pin.sym} 270 30 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} 230 0 0 0 {name=l7 lab=IREF}
+C {lab_pin.sym} 230 0 0 0 {name=l7 lab=REFGATE}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=VSS}
-T {feeds PBIAS, 40 uA} 230 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MFEEDTRIM l=1u w=22.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=PTRIM}
+T {feeds PBIAS, 36 uA} 230 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -150 0 0 {name=MFEEDCASCODE l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -180 0 1 {name=l506 lab=PBIAS}
+C {lab_pin.sym} 270 -120 0 1 {name=l507 lab=FEEDDRAIN}
+C {lab_pin.sym} 230 -150 0 0 {name=l508 lab=IREF}
+C {lab_pin.sym} 270 -150 0 1 {name=l509 lab=VSS}
+T {PBIAS follows VDD. Without the
+cascode the feed ran -8 % at ss_hot
+and +11 % at ff_cold against IREF} 230 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MFEEDTRIM l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=FEEDTRIMDRAIN}
 C {lab_pin.sym} 520 30 0 1 {name=l10 lab=ENABLESOURCE}
-C {lab_pin.sym} 480 0 0 0 {name=l11 lab=IREF}
+C {lab_pin.sym} 480 0 0 0 {name=l11 lab=REFGATE}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=VSS}
 T {feeds PTRIM, 80 uA} 480 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENABLE l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MFEEDTRIMCASCODE l=1u w=44u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -180 0 1 {name=l510 lab=PTRIM}
+C {lab_pin.sym} 520 -120 0 1 {name=l511 lab=FEEDTRIMDRAIN}
+C {lab_pin.sym} 480 -150 0 0 {name=l512 lab=IREF}
+C {lab_pin.sym} 520 -150 0 1 {name=l513 lab=VSS}
+T {cascode, as MFEEDCASCODE} 480 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENABLE l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l13 lab=ENABLESOURCE}
 C {lab_pin.sym} 520 230 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 480 200 0 0 {name=l15 lab=EN}
 C {lab_pin.sym} 520 200 0 1 {name=l16 lab=VSS}
-T {wide, 6 mV drop} 480 245 0 0 0.2 0.2 {}
+T {wide: 4 mV in the feed's source,
+where 13 mV had cost 13 % of M2's current} 480 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPDIODE l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 270 -270 0 1 {name=l18 lab=PBIAS}
@@ -72,7 +101,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 -500 0 0 {name=CPTRIM model=cap_cmim w=20u l=20u 
 C {lab_pin.sym} 500 -530 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 500 -470 0 1 {name=l32 lab=PTRIM}
 T {0.6 pF to VDD} 480 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MSOURCEB1 l=1u w=94u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MSOURCEB1 l=1u w=104u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1020 -270 0 1 {name=l34 lab=VB1}
 C {lab_pin.sym} 980 -300 0 0 {name=l35 lab=PBIAS}
@@ -88,7 +117,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CB1 model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 1000 170 0 1 {name=l41 lab=VB1}
 C {lab_pin.sym} 1000 230 0 1 {name=l42 lab=VSS}
 T {1 pF} 980 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MSOURCEBUF l=1u w=42.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MSOURCEBUF l=1u w=46.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -330 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1270 -270 0 1 {name=l44 lab=VBUF}
 C {lab_pin.sym} 1230 -300 0 0 {name=l45 lab=PBIAS}
@@ -234,16 +263,54 @@ C {lab_pin.sym} 880 1400 0 0 {name=l314 lab=PTRIM}
 C {lab_pin.sym} 920 1400 0 1 {name=l315 lab=VDD}
 T {bit 2, 8 units,
 about 19 uA each} 880 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=MSOURCEB3 l=1u w=92u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=MSOURCEB3 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -330 0 1 {name=l400 lab=VDD}
 C {lab_pin.sym} 1770 -270 0 1 {name=l401 lab=VB3R}
-C {lab_pin.sym} 1730 -300 0 0 {name=l402 lab=PBIAS}
+C {lab_pin.sym} 1730 -300 0 0 {name=l402 lab=PFLAT}
 C {lab_pin.sym} 1770 -300 0 1 {name=l403 lab=VDD}
-T {130 uA, untrimmed} 1730 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -600 0 0 {name=MB3R l=0.5u w=12.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {58 uA from PFLAT, untrimmed} 1730 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -600 0 0 {name=MB3R l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 0 1 {name=l404 lab=VB3R}
 C {lab_pin.sym} 1770 -570 0 1 {name=l405 lab=VSS}
 C {lab_pin.sym} 1730 -600 0 0 {name=l406 lab=VB3R}
 C {lab_pin.sym} 1770 -600 0 1 {name=l407 lab=VSS}
 T {sink replica 1:8, low overdrive
 for headroom at source3} 1730 -555 0 0 0.2 0.2 {}
+T {temperature-flat sink reference} 980 -1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1000 0 0 {name=MSOURCEFLAT l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -1030 0 1 {name=l520 lab=VDD}
+C {lab_pin.sym} 1020 -970 0 1 {name=l521 lab=FLATTOP}
+C {lab_pin.sym} 980 -1000 0 0 {name=l522 lab=PBIAS}
+C {lab_pin.sym} 1020 -1000 0 1 {name=l523 lab=VDD}
+T {18 uA, PTAT} 980 -955 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -850 0 0 {name=RFLATTOP w=0.5u l=5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -880 0 1 {name=l524 lab=FLATTOP}
+C {lab_pin.sym} 1000 -820 0 1 {name=l525 lab=FLATDIODE}
+T {rhigh, falls 17 % at 105 C
+and rises 16 % at -40 C, which
+takes the PTAT out of its drop} 1100 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -700 0 0 {name=MFLATDIODE l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -730 0 1 {name=l526 lab=FLATDIODE}
+C {lab_pin.sym} 1020 -670 0 1 {name=l527 lab=VSS}
+C {lab_pin.sym} 980 -700 0 0 {name=l528 lab=FLATDIODE}
+C {lab_pin.sym} 1020 -700 0 1 {name=l529 lab=VSS}
+T {the follower's Vgs, matched density} 980 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1000 0 0 {name=MPFLATDIODE l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -1030 0 1 {name=l530 lab=VDD}
+C {lab_pin.sym} 1420 -970 0 1 {name=l531 lab=PFLAT}
+C {lab_pin.sym} 1380 -1000 0 0 {name=l532 lab=PFLAT}
+C {lab_pin.sym} 1420 -1000 0 1 {name=l533 lab=VDD}
+T {unit fingers, 38 uA} 1380 -955 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -850 0 0 {name=MFLATFOLLOWER l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -880 0 1 {name=l534 lab=PFLAT}
+C {lab_pin.sym} 1420 -820 0 1 {name=l535 lab=FLATSOURCE}
+C {lab_pin.sym} 1380 -850 0 0 {name=l536 lab=FLATTOP}
+C {lab_pin.sym} 1420 -850 0 1 {name=l537 lab=VSS}
+T {copies the rhigh drop onto
+RFLATBOTTOM, so PFLAT carries
+IREF times rhigh over rppd, within
+7 % over temperature} 1500 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -700 0 0 {name=RFLATBOTTOM w=0.5u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -730 0 1 {name=l538 lab=FLATSOURCE}
+C {lab_pin.sym} 1400 -670 0 1 {name=l539 lab=VSS}
+T {6.8 kohm, flat over temperature} 1380 -655 0 0 0.2 0.2 {}

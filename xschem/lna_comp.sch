@@ -44,33 +44,36 @@ C {lab_pin.sym} 1000 30 0 1 {name=l12 lab=drain2}
 T {225 Ohm, drawn like RD.
 Largest drop that leaves the
 sink 50 mV at ss_hot code 7} 980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=M3 l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=M3 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1230 0 0 0 {name=l13 lab=drain2}
 C {lab_pin.sym} 1270 -30 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 1270 30 0 1 {name=l15 lab=source3}
 C {lab_pin.sym} 1270 0 0 1 {name=l16 lab=VSS}
-T {wide, 0.5 um for its lower
-threshold, so source3 sits
-high enough for the sink} 1230 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSINK l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 um for its lower threshold.
+Narrow on purpose: its own IM3 adds
+to M2's in phase and carries 40 % of
+the injection, and the small gate
+keeps RL2's pole clear of the band} 1230 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSINK l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l17 lab=VB3}
 C {lab_pin.sym} 1520 -30 0 1 {name=l18 lab=source3}
 C {lab_pin.sym} 1520 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l20 lab=VSS}
-T {8 times MB3R, 1 mA.
-Low overdrive for headroom.
-Not trimmed, because M3's
-own IM3 falls as its current
-rises and would undo the trim} 1480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1750 0 0 0 {name=RD w=1e-6 l=30e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {8 times MB3R, 0.56 mA, flat
+over temperature, so M3's IM3
+rises at 105 C where M2's falls.
+Not trimmed, because M3's own
+IM3 falls as its current rises
+and would undo the trim} 1480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1750 0 0 0 {name=RD w=1e-6 l=24e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 -30 0 1 {name=l21 lab=source3}
 C {lab_pin.sym} 1750 30 0 1 {name=l22 lab=inject}
-T {213 Ohm, drawn like RL2,
+T {172 Ohm, drawn like RL2,
 sets the injection phase} 1730 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l23 lab=inject}
 C {lab_pin.sym} 2000 30 0 1 {name=l24 lab=OUT}
-T {115 fF, injection strength} 1980 50 0 0 0.2 0.2 {}
+T {108 fF, injection strength} 1980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 200 0 0 {name=MOFF2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 200 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 770 170 0 1 {name=l31 lab=source2}

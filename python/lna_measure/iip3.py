@@ -127,6 +127,24 @@ def im3_phase_shift_deg(phasors_by_power):
     return max(turns)
 
 
+def injection(on, off):
+    """Injected against own IM3 of each product, lower then upper, as (ratio, phase in degrees).
+
+    The injected part is the phasor with the compensator on less the one with it off, taken at the
+    same input power, so both records must share their time origin.
+    """
+    on, off = np.asarray(on), np.asarray(off)
+    for name, phasors in (("on", on), ("off", off)):
+        if phasors.shape != FREQUENCIES_HZ.shape or not np.all(np.isfinite(phasors)):
+            raise MeasurementError(f"{name}: need {FREQUENCIES_HZ.size} finite phasors, got {phasors}")
+    if not np.all(np.abs(off[PRODUCTS]) > 0):
+        raise MeasurementError("an IM3 product with the compensator off is zero, so no ratio exists")
+
+    # Divide the injected part by the own product
+    relative = (on[PRODUCTS] - off[PRODUCTS]) / off[PRODUCTS]
+    return tuple((float(np.abs(value)), float(np.degrees(np.angle(value)))) for value in relative)
+
+
 def decibels(amplitudes):
     amplitudes = np.asarray(amplitudes, dtype=float)
     if not np.all(np.isfinite(amplitudes) & (amplitudes > 0)):
@@ -202,7 +220,15 @@ def measure_folder(folder):
 
     on = {power: amplitudes(f"on_m{-power:.0f}.txt") for power in POWERS_DBM}
     off = {power: amplitudes(f"off_m{-power:.0f}.txt") for power in POWERS_DBM}
-    return figures(on, off, amplitudes("floor_m30.txt"))
+    result = figures(on, off, amplitudes("floor_m30.txt"))
+
+    # Add the injected against own IM3 at the lower power, for tuning
+    (lower, lower_phase), (upper, upper_phase) = injection(
+        file_phasors(folder / f"on_m{-POWERS_DBM[0]:.0f}.txt"),
+        file_phasors(folder / f"off_m{-POWERS_DBM[0]:.0f}.txt"))
+    result.update(inject_ratio_lower=lower, inject_ratio_upper=upper,
+                  inject_phase_lower_deg=lower_phase, inject_phase_upper_deg=upper_phase)
+    return result
 
 
 def main(argv=None):
