@@ -18,7 +18,7 @@ xtwin_m2 xtop.xcore.xcomp_drain2 xtop.xcore.xcomp_gate2 xtop.xcore.xcomp_source2
 xtwin_m3 vdd xtop.xcore.xcomp_drain2 xtop.xcore.xcomp_source3 0 twin_nmos w=60u l=0.5u ng=12
 xtwin_msink xtop.xcore.xcomp_source3 xtop.xcore.vb3 0 0 twin_nmos w=80u l=0.5u ng=16
 xtwin_m4 vdd xtop.xbuf.gate xtop.xbuf.source xtop.xbuf.source twin_nmos w=160u l=0.13u ng=32
-xtwin_m5 xtop.xbuf.source xtop.vbuf 0 0 twin_nmos w=512u l=0.13u ng=128
+xtwin_m5 xtop.xbuf.source xtop.vbuf 0 0 twin_nmos w=640u l=0.13u ng=160
 
 .save v(out)
 .save @n.xtwin_m1.xm.nsg13_lv_nmos[vds] @n.xtwin_m1.xm.nsg13_lv_nmos[vdss]

@@ -117,18 +117,20 @@ C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CB1 model=cap_cmim w=26u l=26u m=1
 C {lab_pin.sym} 1000 170 0 1 {name=l41 lab=VB1}
 C {lab_pin.sym} 1000 230 0 1 {name=l42 lab=VSS}
 T {1 pF} 980 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MSOURCEBUF l=1u w=46.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MSOURCEBUF l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -330 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1270 -270 0 1 {name=l44 lab=VBUF}
-C {lab_pin.sym} 1230 -300 0 0 {name=l45 lab=PBIAS}
+C {lab_pin.sym} 1230 -300 0 0 {name=l45 lab=PFLAT}
 C {lab_pin.sym} 1270 -300 0 1 {name=l46 lab=VDD}
-T {trimmed for 7 mA in M5} 1230 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=MREPLICABUF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 mA in M5, from the flat reference
+so that the buffer keeps its gm at
+-40 C, where S21 is least} 1230 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 0 0 0 {name=MREPLICABUF l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 1 {name=l47 lab=VBUF}
 C {lab_pin.sym} 1270 30 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 1230 0 0 0 {name=l49 lab=VBUF}
 C {lab_pin.sym} 1270 0 0 1 {name=l50 lab=VSS}
-T {one M5 finger, 1:128} 1230 45 0 0 0.2 0.2 {}
+T {1:128 with M5 in width} 1230 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 200 0 0 {name=CBUF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 170 0 1 {name=l51 lab=VBUF}
 C {lab_pin.sym} 1250 230 0 1 {name=l52 lab=VSS}

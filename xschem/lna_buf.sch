@@ -37,12 +37,12 @@ T {M4's isolated p-well. The deep n-well is
 tied to the p-well: at VDD, ngspice found a
 false operating point in the kit's p-well
 diode model, with 12 mA through it} 1130 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M5 l=0.13u w=512u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M5 l=0.13u w=640u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 lab=VBUF}
 C {lab_pin.sym} 120 70 0 1 {name=l6 lab=SOURCE}
 C {lab_pin.sym} 120 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l8 lab=VSS}
-T {7 mA in 4 um fingers, one per replica finger.
+T {8 mA in 4 um fingers, 1:128 with the replica.
 Wide for 50 mV of headroom at the trough
 of SOURCE at ss 105 C} 250 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=COUT model=cap_cmim w=90u l=90u m=1 spiceprefix=X}
