@@ -207,3 +207,80 @@ only 0.13 dB above the specification's limit until the feed mirror of lna_bias f
 replica currents made ideal and PTAT in a probe deck, S21 at ss_cold is 10.55 dB, but M5's margin at
 ss_hot falls to 43 mV. A VBUF replica of 5 um instead of 4 um at the same current, with M5 at 640 um,
 brings it to 53 mV in the same probe.
+
+## First amplifier rework
+
+- The two IM3 products with the compensator off lay 3.7 dB apart at tt. Most of the split came from
+  output-side distortion (the buffer's gate current) that the tank turned in opposite directions for
+  the two products, which is described in the note on the off-centre tank.
+- M4 in an isolated p-well first had its deep n-well at VDD. ngspice found a false operating point in
+  the kit's p-well diode model, with 12 mA through it. The deep n-well is now tied to the p-well.
+- SOURCE moved VBUF through M5's gate-drain capacitance, so M5 loaded SOURCE like a resistor and cost
+  0.8 dB of S21. CSINK (5.4 pF) now holds M5's gate.
+- The first cut of the input match put wT,eff/w0 near 1.8 instead of 3. CEX, Lg and CIN were
+  resized together.
+- Headroom at the output, not M1, capped the amplifier's own OIP3, because M1c's gate sat at VDD. Its
+  gate now sits on a divider below VDD (CASCODEGATE).
+
+## Weakly nonlinear compensator
+
+The compensator was reworked so that M2 stays weakly nonlinear at every corner and code (`signoff
+sim signoff/lna.toml iip3` and headroom at the five corners on copies of the project).
+
+- M2 at 0.5 to 0.7 um had a transit frequency near 6 GHz, and its nonlinear gate capacitance carried
+  about half of the injected IM3 through CC1, with its own spread over the corners. M2 is now 0.35 um.
+- A lone M2 at M1's current density sits near the null of its third-order term, where the sign turns
+  over the corners. M2 now runs at about 0.3 V of overdrive, which keeps the term compressive.
+- With M2 at high overdrive and a narrow width, the trim units were starved of headroom at code 7.
+  The width and the 1:1 replica were set together (10.4/0.35 um, 3.6 um^2 of gate each).
+- The sink first took its gate from VG2 and had no headroom at ss_hot. It now has its own bias
+  (MB3R) and is not trimmed.
+- A trimmed sink inverted the trim, because M3's own IM3 falls as its current rises. IIP3 then fell
+  with code.
+- With EN low and source3 floating, M3 conducted on the troughs of the swing coupled through CC2, and
+  the slope with the compensator off read 3.54 at ff_hot. MOFF3 now holds source3 at VDD.
+- The amplifier's own fifth-order term capped the rise until the amplifier was reworked for its own
+  linearity (row slope_off).
+
+## Compensator tracking over the corners
+
+With a sink that followed IREF, the follower's IM3 fell at 105 C along with M2's, and the cold
+corners were overcompensated. The sink now takes a temperature-flat current. On the amplifier of the
+first rework, the ratio of injected to own IM3 against tt was then 0.65 at ss_hot, 0.92 at ss_cold,
+0.84 at ff_cold and 0.72 at ff_hot, and IIP3 rose 6.18 dB at tt with code 3. A sink falling as
+T^-0.5 lifts the hot corners to about 0.8 but takes ff_cold to 0.59.
+
+## Injection phase after the tank was centred
+
+Merged with the second amplifier pass, whose tank is centred on the band, the compensator of the note
+above gave a rise of only 0.66 dB at tt (`signoff sim signoff/lna.toml iip3 --corner tt
+--schematic`). The injected IM3 stood at -126 and -152 degrees from the own products, with ratios of
+1.23 and 1.12. Centring the tank turned the fundamental at OUT by about 40 degrees against the
+amplifier's input, and the injection turns with it. Runs of the same bench on copies of the project
+tried these phase levers.
+
+| Change | Phases (degrees) | Ratios | Rise (dB) |
+|---|---|---|---|
+| none | -126, -152 | 1.23, 1.12 | 0.66 |
+| 100 fF from drain2 to VSS | -132, -158 | 0.91, 0.82 | 1.97 |
+| 1 kohm in series with CC1 | -131, -160 | 0.61, 0.56 | 2.25 |
+| RG2 8 kohm | -130, -154 | 1.23, 1.12 | 0.96 |
+| RD 72 um | -150, -177 | 0.61, 0.54 | 3.33 |
+| RD 68 um, CC2 10.5 um, RL2 36 um | -164, +167 | 1.04, 0.91 | 6.11 |
+
+Only RD moves the phase far enough, because its corner with CC2 lies near the band. RD went from 24
+to 68 um, CC2 from 8.5 to 10.5 um to restore the strength, and RL2 from 32 to 36 um. The two products
+still differ by about 29 degrees of phase and by a factor of 0.88 in amplitude, which leaves a residue
+of about 0.25 on each, so the rise is near 6 dB at best. A lower tank Q (RPSIL 30 um instead of 42 um)
+left that spread unchanged and raised IIP3 off, so the rise fell to 5.26 dB. With RD near the band,
+the injection moves more over the corners than before (ratio 0.44 at ss_hot and 1.79 at ff_cold,
+lower product), but IIP3 stays above +4.7 dBm at every corner.
+
+## S21 at ss_cold
+
+After the second amplifier pass, S21 at ss_cold was 10.08 dB on the extracted core against the
+specification's 10 dB. The buffer's current followed the PTAT reference and fell by about 22 % at
+-40 C. Fed from the temperature-flat reference at the same power at tt, the buffer gave 10.55 dB at
+ss_cold against 10.15 dB from PBIAS, and 10.81 dB at ss_hot (`signoff sim signoff/lna.toml sparam
+--schematic`, copies of the project). M5's margin at ss_hot was then 49 mV, so M5 went from 512 to
+640 um and its replica from 4 to 5 um, which gave 56 mV.
