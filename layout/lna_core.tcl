@@ -21,16 +21,16 @@ array set size {
     CB1            {26 26}
     M2             {10.4 0.35 4}
     MG2R           {10.4 0.35 4}
-    MSINK          {100 0.5 20}
-    M3             {150 0.5 30}
+    MSINK          {80 0.5 16}
+    M3             {60 0.5 12}
     MOFF2          {40 0.13 8}
     MOFF3          {20 0.13 4}
     RL2            {1 32}
-    RD             {1 30}
+    RD             {1 24}
     RG2            {0.5 4}
     CC1            {9.3 9.3}
     CDIV           {7 7}
-    CC2            {8.8 8.8}
+    CC2            {8.5 8.5}
     CG2            {20 20}
     MTRIM          {8 1 2}
     MPTRIMDIODE    {32 1 8}
@@ -40,15 +40,25 @@ array set size {
     MSWITCH1       {8 0.13 4}
     MSWITCH2       {16 0.13 8}
     MREF           {14 1 7}
+    MREFCASCODE    {28 1 7}
+    RREF           {0.5 8}
     MFEED          {10 1 5}
-    MFEEDTRIM      {22.4 1 8}
-    MENABLE        {4 0.13 2}
+    MFEEDCASCODE   {20 1 5}
+    MFEEDTRIM      {22 1 11}
+    MFEEDTRIMCASCODE {44 1 11}
+    MENABLE        {16 0.13 8}
     MREPLICABUF    {4 0.13 1}
     MPDIODE        {32 1 8}
-    MSOURCEB1      {94 1 24}
-    MSOURCEBUF     {42.5 1 11}
-    MSOURCEB3      {92 1 23}
-    MB3R           {12.5 0.5 3}
+    MSOURCEB1      {104 1 26}
+    MSOURCEBUF     {46.4 1 12}
+    MSOURCEB3      {24 1 6}
+    MB3R           {10 0.5 4}
+    MSOURCEFLAT    {16 1 4}
+    MPFLATDIODE    {16 1 4}
+    MFLATFOLLOWER  {8 1 4}
+    MFLATDIODE     {4 1 2}
+    RFLATTOP       {0.5 5}
+    RFLATBOTTOM    {0.5 13}
     CPBIAS         {20 20}
     CPTRIM         {20 20}
     CBUF           {26 26}
@@ -269,10 +279,11 @@ set yvdd 118.0
 array set bus {VB1 86.0 VG2 88.0 VB3 90.0 EN 92.0}
 
 # Draw the VSS rail with its tap under the amplifier and compensator rows, and the VDD rail above
-rect metal2 1.0 [expr {$yvss - 0.5}] 121.0 [expr {$yvss + 0.5}]
+# Both stop short of x = 116 to leave the RD column free.
+rect metal2 1.0 [expr {$yvss - 0.5}] 115.8 [expr {$yvss + 0.5}]
 via via2 1.5 $yvss 0.6 0.6
-tap psc 38.5 [expr {$yvss - 0.18}] 119.5 [expr {$yvss + 0.18}]
-for {set x 39.0} {$x < 119.0} {set x [expr {$x + 1.5}]} {
+tap psc 38.5 [expr {$yvss - 0.18}] 115.0 [expr {$yvss + 0.18}]
+for {set x 39.0} {$x < 114.5} {set x [expr {$x + 1.5}]} {
     rect via1 [expr {$x - 0.1}] [expr {$yvss - 0.15}] [expr {$x + 0.1}] [expr {$yvss + 0.15}]
 }
 rect metal4 3.5 [expr {$yvdd - 0.5}] 196.5 [expr {$yvdd + 0.5}]
@@ -419,7 +430,7 @@ mos M2 $n [expr {[get MOFF2 x2] + 1.0}] $yrow
 set xgate2 [expr {[get M2 x2] + 0.75}]
 mos MG2R $n [expr {$xgate2 + 0.75}] $yrow
 mos MSINK $n [expr {[get MG2R x2] + 1.0}] $yrow
-mos M3 $n [expr {[get MSINK x2] + 1.5 - [span M3 $n]}] [expr {[get MSINK y2] + 1.2}]
+mos M3 $n [get MSINK x1] [expr {[get MSINK y2] + 1.2}]
 
 # Drop the MOFF2, MG2R and MSINK sources to the VSS rail
 foreach name {MOFF2 MG2R MSINK} {
@@ -451,13 +462,17 @@ rect metal2 [expr {[get RL2 x] - 0.3}] [expr {$yd2 - 0.15}] [expr {[strip M3 0] 
 vline metal3 [get RL2 x] [pad RL2 high] $yvdd
 via via3 [get RL2 x] $yvdd 0.4 0.4
 
-# Join the MSINK drain strap to the M3 source strap and RD, left of RL2 (source3)
+# Join the MSINK drain strap to the M3 source strap and the foot of RD (source3)
+# RD stands alone in a column right of the row, from the VSS rail up to the ring, so that it can
+# reach 100 um as one bar.
 lassign [strap MSINK 0 high] - y2
 lassign [strap M3 1 low] ysource1 ysource2
 set ysource [expr {($ysource1 + $ysource2) / 2.0}]
 rect metal2 [expr {[strip MSINK end] - 0.15}] $y2 [expr {[strip MSINK end] + 0.15}] $ysource2
-passive rsil RD [expr {[get RL2 x1] - 2.0}] [expr {$ysource - 0.33}]
-rect metal2 [expr {[get RD x] - 0.5}] $ysource1 [strip M3 1] $ysource2
+passive rsil RD 116.6 [expr {$yvss - 0.33}]
+set x [get RD x]
+rect metal2 [strip M3 1] $ysource1 [expr {$x + 0.3}] $ysource2
+rect metal2 [expr {$x - 0.3}] [expr {[pad RD low {}] - 0.3}] [expr {$x + 0.3}] $ysource2
 
 # Tie the M3 drain to the VDD rail
 lassign [strap M3 0 high] y1 y2
@@ -467,7 +482,7 @@ vline metal3 $x $y1 $yvdd
 via via3 $x $yvdd 0.4 0.4
 
 # Place MOFF3 over M3, its drain down to source3 and its source up to the VDD rail
-mos MOFF3 $p [expr {[get M3 x1] + 16.0}] [expr {[get M3 y2] + 1.2}]
+mos MOFF3 $p [expr {[get M3 x1] + 6.5}] [expr {[get M3 y2] + 1.2}]
 set x [strip MOFF3 0]
 drop EN $x [gatepin MOFF3 $x]
 set x [strip MOFF3 4]
@@ -504,19 +519,27 @@ foreach {name net} {MSINK VB3 MOFF2 EN} {
     drop $net $x [gatepin $name $x]
 }
 
-# Place CC2 over RD, CC1 over CDIV, and CTANK above them
-# CC1 and CC2 stand about 17 um clear of RD and RL2, so that both resistors can grow by half.
-passive cap_cmim CC2 88.0 152.0
+# Place CC1 over CDIV, CTANK above them and CC2 right of CTANK over the RD column
+# Each stands clear for the later resizes: CC1 and CC2 up to 11 um, RL2 up to 40 um and RD up to
+# 100 um. The square from x = 92 to 101.2 and y = 134 to 143.2, between RL2 and CDIV, is kept
+# free for a cap of up to 8 um from drain2 to VSS.
 passive cap_cmim CDIV 102.0 125.0
 passive cap_cmim CC1 102.0 152.0
 passive cap_cmim CTANK 88.0 166.0
+passive cap_cmim CC2 111.2 170.0
 
-# Join the RD top to the CC2 top plate (inject)
-set x [get RD x]
-set y [pad RD high {via2 via3 via4}]
-rect metal5 [expr {$x - 1.0}] [expr {$y - 0.8}] [expr {$x + 1.0}] [expr {[get CC2 y1] - 1.2}]
-via via5 $x [expr {[get CC2 y1] - 2.0}] 1.0 1.0
-rect metal6 [expr {$x - 1.0}] [expr {[get CC2 y1] - 3.0}] [expr {$x + 1.0}] [expr {[get CC2 y1] + 3.5}]
+# Join the RD top to the CC2 top plate from below (inject)
+# The Metal3 wire runs 1 um beside RD and meets the plate at a fixed point, so RD can grow up to it
+# or past it.
+set x [expr {[get RD x] + 1.0}]
+set y [pad RD high]
+set yinject [expr {[get CC2 y1] - 2.0}]
+hline metal3 $y [get RD x] $x
+vline metal3 $x $y [expr {$yinject - 1.0}]
+via {via3 via4} $x [expr {$yinject - 1.0}] 0.6 0.6
+rect metal5 [expr {$x - 1.0}] [expr {$yinject - 1.6}] [expr {$x + 1.0}] [expr {$yinject + 0.6}]
+via via5 $x $yinject 1.0 1.0
+rect metal6 [expr {$x - 1.0}] [expr {$yinject - 1.0}] [expr {$x + 1.0}] [expr {[get CC2 y1] + 3.5}]
 
 # Join the CC1 bottom plate and the CDIV top plate to the gate2 line (gate2)
 set yjunction [expr {[get CC1 y1] - 2.2}]
@@ -535,15 +558,19 @@ via {via3 via4} $x [expr {[get CDIV y1] - 1.7}] 0.6 0.6
 vline metal3 $x $yvss [expr {[get CDIV y1] - 1.7}]
 via via2 $x $yvss 0.4 0.6
 
-# Run OUT up to the CC2 bottom plate, the CTANK top plate and through it the CC1 top plate
-set y [expr {[get CC2 y1] + 2.3}]
+# Run OUT up to the CTANK top plate, and through it to the CC1 top plate and the CC2 bottom plate
+set y [expr {[get CTANK y1] - 4.0}]
 vline metal3 $xout $yout $y
 via {via3 via4} $xout $y 0.6 0.6
-rect metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {[get CC2 x1] + 0.6}] [expr {[get CC2 y2] - 1.0}]
 pin OUT metal5 [expr {$xout - 0.6}] [expr {$y - 0.8}] [expr {$xout + 1.4}] [expr {[get CTANK y1] + 0.5}]
 via via5 [expr {$xout + 0.4}] [expr {[get CTANK y1] - 0.3}] 1.0 1.0
 rect metal6 [expr {$xout - 0.6}] [expr {[get CTANK y1] - 1.3}] [expr {[get CTANK x1] + 2.0}] [expr {[get CTANK y1] + 3.5}]
 rect metal6 [expr {[get CC1 x1] + 2.0}] [expr {[get CC1 y2] - 1.5}] [expr {[get CC1 x1] + 4.5}] [expr {[get CTANK y1] + 1.5}]
+set y [expr {[get CC2 y1] + 3.0}]
+set x [expr {[get CTANK x2] + 1.0}]
+rect metal6 [expr {[get CTANK x2] - 2.5}] [expr {$y - 1.0}] [expr {$x + 0.95}] [expr {$y + 1.0}]
+via via5 $x $y 1.0 1.0
+rect metal5 [expr {$x - 0.6}] [expr {$y - 0.8}] [expr {[get CC2 x1] + 0.6}] [expr {$y + 0.8}]
 set x [expr {[get CTANK x1] + 12.0}]
 rect metal5 [expr {$x - 1.5}] [expr {[get CTANK y2] - 0.5}] [expr {$x + 1.5}] 199.5
 via via4 $x 198.5 0.6 0.6
@@ -820,47 +847,79 @@ foreach {name net} {MCLAMPG2 VG2 MCLAMPB3 VB3} {
 rect metal2 [expr {$xout - 0.15}] [expr {$ypin - 0.15}] [expr {[strip MCLAMPB3 0] + 0.15}] [expr {$ypin + 0.15}]
 
 
-# Place the NMOS feed row, the two PMOS mirror rows over it and MB3R beside MSOURCEB3's drain
+# Place the NMOS feed row with RREF at its left, the cascodes over their feeds, the two PMOS mirror
+# rows, and the flat reference's NMOS over the second row
 puts "lna_core: mirrors"
 set n sg13_lv_nmos
 set p sg13_lv_pmos
 set yf 99.5
-set ym1 [expr {$yf + 6.5}]
+set yc [expr {$yf + 6.5}]
+set ym1 [expr {$yf + 13.5}]
 set ym2 [expr {$yvdd + 2.0}]
+set yflat [expr {$ym2 + 10.0}]
 mos MREPLICABUF $n 125.0 $yf
-mos MFEED $n [expr {[get MREPLICABUF x2] + 1.5}] $yf
+passive rppd RREF [expr {[get MREPLICABUF x2] + 1.5}] [expr {$yf - 0.73}]
+mos MFEED $n [expr {[get RREF x2] + 1.5}] $yf
 mos MREF $n [expr {[get MFEED x2] + 1.5}] $yf
 mos MFEEDTRIM $n [expr {[get MREF x2] + 1.5}] $yf
 mos MENABLE $n [expr {[get MFEEDTRIM x2] + 1.5}] $yf
+foreach {cascode feed} {MFEEDCASCODE MFEED MREFCASCODE MREF MFEEDTRIMCASCODE MFEEDTRIM} {
+    mos $cascode $n [get $feed x1] $yc
+}
 mos MPDIODE $p 128.0 $ym1
 mos MSOURCEB1 $p [expr {[get MPDIODE x2] + 1.0}] $ym1
 mos MSOURCEBUF $p 128.0 $ym2
-mos MSOURCEB3 $p [expr {[get MSOURCEBUF x2] + 1.0}] $ym2
-mos MB3R $n [expr {[strip MSOURCEB3 [last MSOURCEB3 0]] + 3.3}] $yf
+mos MSOURCEFLAT $p [expr {[get MSOURCEBUF x2] + 1.0}] $ym2
+mos MPFLATDIODE $p [expr {[get MSOURCEFLAT x2] + 1.0}] $ym2
+mos MSOURCEB3 $p [expr {[get MPFLATDIODE x2] + 1.0}] $ym2
+set xpflat [expr {([get MPFLATDIODE x2] + [get MSOURCEB3 x1]) / 2.0}]
+mos MFLATFOLLOWER $n [expr {$xpflat - 1.0}] $yflat
+mos MB3R $n [expr {[get MFLATFOLLOWER x2] + 1.5}] $yflat
+mos MFLATDIODE $n [expr {[get MB3R x2] + 1.5}] $yflat
 
 # Tap the feed row into a VSS rail out to the ring
 set yrail [expr {$yf - 1.8}]
-tap psc [expr {[get MREPLICABUF x1] + 0.1}] [expr {$yrail - 0.18}] [expr {[get MB3R x2] - 0.1}] [expr {$yrail + 0.18}]
+tap psc [expr {[get MREPLICABUF x1] + 0.1}] [expr {$yrail - 0.18}] [expr {[get MENABLE x2] - 0.1}] [expr {$yrail + 0.18}]
 rect metal2 [get MREPLICABUF x1] [expr {$yrail - 0.3}] 199.0 [expr {$yrail + 0.3}]
 via via2 198.5 $yrail 0.6 0.6
-for {set x [expr {[get MREPLICABUF x1] + 1.0}]} {$x < [get MB3R x2] - 1.0} {set x [expr {$x + 1.5}]} {
+for {set x [expr {[get MREPLICABUF x1] + 1.0}]} {$x < [get MENABLE x2] - 1.0} {set x [expr {$x + 1.5}]} {
     rect via1 [expr {$x - 0.1}] [expr {$yrail - 0.15}] [expr {$x + 0.1}] [expr {$yrail + 0.15}]
 }
-foreach name {MREPLICABUF MFEED MREF MENABLE MB3R} {
+foreach name {MREPLICABUF MFEED MREF MENABLE} {
     lassign [strap $name 1 low] y1 y2
     set x [strip $name [last $name 1]]
     rect metal2 [expr {$x - 0.15}] $yrail [expr {$x + 0.15}] $y2
 }
 
-# Run the IREF gates on a Metal3 line under the feed row
-diode MREF
+# Run the feed gates on a Metal3 line under the feed row from the foot of RREF (REFGATE)
 diode MREPLICABUF
 foreach name {MFEED MREF MFEEDTRIM} {
     via via2 [strip $name 0] [gatepin $name [strip $name 0]]
 }
 set y [expr {$yf - 0.4}]
-rect metal3 [expr {[strip MFEED 0] - 0.2}] [expr {$y - 0.2}] [expr {[strip MFEEDTRIM 0] + 0.2}] [expr {$y + 0.2}]
-pin IREF metal3 [expr {[strip MREF 0] - 0.2}] [expr {$y - 0.2}] [expr {[strip MREF 1] + 0.2}] [expr {$y + 0.2}]
+pad RREF low
+rect metal3 [expr {[get RREF x] - 0.2}] [expr {$y - 0.2}] [expr {[strip MFEEDTRIM 0] + 0.2}] [expr {$y + 0.2}]
+
+# Join the cascode gate bars on Metal1 and take them to the top of RREF (IREF)
+set y [expr {$yc + 0.15}]
+rect metal1 [strip MFEEDCASCODE 0] [expr {$y - 0.08}] [strip MFEEDTRIMCASCODE end] [expr {$y + 0.08}]
+set y [gatepin MFEEDCASCODE [strip MFEEDCASCODE 0]]
+set x [get RREF x]
+rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [strip MFEEDCASCODE 0] [expr {$y + 0.15}]
+rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [pad RREF high {}]
+pin IREF metal2 [expr {$x - 0.3}] [expr {[get RREF high] - 0.3}] [expr {$x + 0.3}] [expr {[get RREF high] + 0.3}]
+
+# Join each feed drain to its cascode's source on Metal2 (REFDRAIN, FEEDDRAIN, FEEDTRIMDRAIN)
+foreach {cascode feed} {MFEEDCASCODE MFEED MREFCASCODE MREF MFEEDTRIMCASCODE MFEEDTRIM} {
+    lassign [strap $feed 0 high] - y1
+    lassign [strap $cascode 1 low] y2
+    set x [strip $cascode 1]
+    rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.5}] [expr {$x + 0.15}] [expr {$y2 + 0.5}]
+}
+
+# Drop the MREFCASCODE drain onto the feed gate line
+set x [strip MREFCASCODE 2]
+vline metal3 $x [expr {$yf - 0.4}] [lift $x [strap MREFCASCODE 0 high]]
 
 # Join the MFEEDTRIM source strap to the MENABLE drain strap (ENABLESOURCE), MENABLE gate to EN
 lassign [strap MFEEDTRIM 1 low] y1 y2
@@ -872,38 +931,38 @@ rect metal2 $x $y3 [strip MENABLE 0] $y4
 set x [strip MENABLE 0]
 drop EN $x [gatepin MENABLE $x]
 
-# Run PTRIM from the MFEEDTRIM drain down, across on Metal4 and up to the PTRIM diode
-# The drop takes the second drain strip, clear of the IREF line and of the inverters' EN input.
-set x [strip MFEEDTRIM 2]
+# Run PTRIM from the MFEEDTRIMCASCODE drain down, across on Metal4 and up to the PTRIM diode
+# The drop takes the second drain strip, clear of the feed gate line and of the inverters' EN input.
+set x [strip MFEEDTRIMCASCODE 2]
 set yjog 80.0
-vline metal3 $x $yjog [lift $x [strap MFEEDTRIM 0 high]]
+vline metal3 $x $yjog [lift $x [strap MFEEDTRIMCASCODE 0 high]]
 hline metal4 $yjog $xptrimup $x 0.25
 via via3 $x $yjog 0.4 0.5
 via via3 $xptrimup $yjog 0.4 0.5
 vline metal3 $xptrimup [lift $xptrimup [strap MPTRIMDIODE 0 high]] $yjog
 
-# Run PBIAS from the MFEED drain to the gate lines of both mirror rows on Metal2
+# Run PBIAS from the MFEEDCASCODE drain to the gate lines of both mirror rows on Metal2
 diode MPDIODE
 set ypbias1 [gatepin MPDIODE [strip MPDIODE 0]]
 gatepin MSOURCEB1 [strip MSOURCEB1 0]
 set xlink [expr {[get MSOURCEBUF x2] + 0.5}]
 hline metal2 $ypbias1 [strip MPDIODE 0] $xlink 0.15
-set x [strip MFEED [last MFEED 0]]
-vline metal3 $x [lift $x [strap MFEED 0 high]] $ypbias1
+set x [strip MFEEDCASCODE [last MFEEDCASCODE 0]]
+vline metal3 $x [lift $x [strap MFEEDCASCODE 0 high]] $ypbias1
 via via2 $x $ypbias1
 set ypbias2 [gatepin MSOURCEBUF [strip MSOURCEBUF end]]
-gatepin MSOURCEB3 [strip MSOURCEB3 0]
-hline metal2 $ypbias2 [strip MSOURCEBUF end] [strip MSOURCEB3 0] 0.15
+gatepin MSOURCEFLAT [strip MSOURCEFLAT 0]
+hline metal2 $ypbias2 [strip MSOURCEBUF end] [strip MSOURCEFLAT 0] 0.15
 via via2 $xlink $ypbias1
 via via2 $xlink $ypbias2
 
-# Tie the mirror sources to the VDD rail and to a tap over each row
-foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEB3}] {
+# Tie the mirror sources to the VDD rail and to a tap over each row, in one NWell
+foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEFLAT MPFLATDIODE MSOURCEB3}] {
     set first [lindex $names 0]
     set last [lindex $names end]
     set ytap [expr {max([get $first y2], [get $last y2]) + 0.6}]
     tap nsc [get $first x1] $ytap [get $last x2] [expr {$ytap + 0.36}]
-    rect nwell [expr {[get $first x1] - 0.5}] [expr {$row - 0.5}] [expr {[get $last x2] + 0.5}] [expr {$ytap + 1.0}]
+    rect nwell [expr {[get $first x1] - 0.5}] [expr {$row - 0.5}] [expr {[get $last x2] + 0.5}] [expr {max($ytap + 1.0, $ym2)}]
     foreach name $names {
         set span [strap $name 1 low]
         for {set i 1} {$i < [llength [get $name strips]]} {incr i 4} {
@@ -921,15 +980,62 @@ foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEB3}] 
 set x [strip MSOURCEB1 [expr {[last MSOURCEB1 0] - 4}]]
 drop VB1 $x [lift $x [strap MSOURCEB1 0 high]]
 
-# Run VB3R from the MSOURCEB3 drain down to the MB3R diode and across to RB3
-diode MB3R
+# Tap the flat reference row into a VSS rail out to the ring, below its gate pins
+set yflatrail [expr {$yflat - 1.8}]
+tap psc [expr {[get MFLATFOLLOWER x1] + 0.1}] [expr {$yflatrail - 0.18}] [expr {[get MFLATDIODE x2] - 0.1}] [expr {$yflatrail + 0.18}]
+rect metal2 [get MFLATFOLLOWER x1] [expr {$yflatrail - 0.3}] 199.0 [expr {$yflatrail + 0.3}]
+via via2 198.5 $yflatrail 0.6 0.6
+for {set x [expr {[get MFLATFOLLOWER x1] + 1.0}]} {$x < [get MFLATDIODE x2] - 1.0} {set x [expr {$x + 1.5}]} {
+    rect via1 [expr {$x - 0.1}] [expr {$yflatrail - 0.15}] [expr {$x + 0.1}] [expr {$yflatrail + 0.15}]
+}
+foreach name {MB3R MFLATDIODE} {
+    diode $name
+    lassign [strap $name 1 low] y1 y2
+    set x [strip $name [last $name 1]]
+    rect metal2 [expr {$x - 0.15}] $yflatrail [expr {$x + 0.15}] $y2
+}
+
+# Run FLATTOP from the MSOURCEFLAT drain up to the MFLATFOLLOWER gate, with RFLATTOP hung from it
+set x [strip MSOURCEFLAT [last MSOURCEFLAT 0]]
+set y [gatepin MFLATFOLLOWER [strip MFLATFOLLOWER 0]]
+vline metal3 $x [lift $x [strap MSOURCEFLAT 0 high]] $y
+via via2 $x $y
+hline metal2 $y $x [strip MFLATFOLLOWER 0] 0.15
+passive rhigh RFLATTOP [expr {[get MFLATFOLLOWER x1] - 1.8}] [expr {$y - 0.33}]
+pad RFLATTOP low {}
+
+# Join the top of RFLATTOP to the MFLATDIODE drain (FLATDIODE)
+set y [pad RFLATTOP high {}]
+set x [strip MFLATDIODE 0]
+lassign [strap MFLATDIODE 0 high] - y2
+hline metal2 $y [get RFLATTOP x] $x 0.3
+rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.3}] [expr {$x + 0.15}] $y
+
+# Run PFLAT from the MFLATFOLLOWER drain down between MPFLATDIODE and MSOURCEB3 to their gate line
+diode MPFLATDIODE
+set y [gatepin MPFLATDIODE [strip MPFLATDIODE 0]]
+gatepin MSOURCEB3 [strip MSOURCEB3 0]
+hline metal2 $y [strip MPFLATDIODE 0] [strip MSOURCEB3 0] 0.15
+vline metal3 $xpflat $y [lift $xpflat [strap MFLATFOLLOWER 0 high]]
+via via2 $xpflat $y
+
+# Hang RFLATBOTTOM from the VSS rail right of the row, FLATSOURCE at its top
+passive rppd RFLATBOTTOM [expr {[get MFLATDIODE x2] + 1.8}] [expr {$yflatrail - 0.33}]
+set x [strip MFLATFOLLOWER 3]
+set y [pad RFLATBOTTOM high]
+vline metal3 $x [lift $x [strap MFLATFOLLOWER 1 low]] $y
+hline metal2 $y $x [get RFLATBOTTOM x] 0.3
+via via2 $x $y
+
+# Run VB3R from the MSOURCEB3 drain up to the MB3R diode and across on Metal3 to the foot of RB3
 set x [strip MSOURCEB3 [last MSOURCEB3 0]]
 lassign [strap MB3R 0 high] y1 y2
 set y [expr {($y1 + $y2) / 2.0}]
-vline metal3 $x $y [lift $x [strap MSOURCEB3 0 high]]
+vline metal3 $x [lift $x [strap MSOURCEB3 0 high]] $y
 via via2 $x $y 0.3 [expr {$y2 - $y1}]
 passive rppd RB3 188.5 [expr {$y - 0.33}]
-rect metal2 [expr {$x - 0.15}] $y1 [expr {[get RB3 x] + 0.3}] $y2
+hline metal3 $y $x [get RB3 x]
+pad RB3 low
 
 # Run VB3 from the top of RB3 down to its rail and up to the CB3 top plate
 passive cap_cmim CB3 160 166
