@@ -25,12 +25,12 @@ array set size {
     M3             {60 0.5 12}
     MOFF2          {40 0.13 8}
     MOFF3          {20 0.13 4}
-    RL2            {1 32}
-    RD             {1 24}
+    RL2            {1 36}
+    RD             {1 68}
     RG2            {0.5 4}
     CC1            {9.3 9.3}
     CDIV           {7 7}
-    CC2            {8.5 8.5}
+    CC2            {10.5 10.5}
     CG2            {20 20}
     MTRIM          {8 1 2}
     MPTRIMDIODE    {32 1 8}
@@ -47,10 +47,10 @@ array set size {
     MFEEDTRIM      {22 1 11}
     MFEEDTRIMCASCODE {44 1 11}
     MENABLE        {16 0.13 8}
-    MREPLICABUF    {4 0.13 1}
+    MREPLICABUF    {5 0.13 1}
     MPDIODE        {32 1 8}
     MSOURCEB1      {104 1 26}
-    MSOURCEBUF     {46.4 1 12}
+    MSOURCEBUF     {28 1 7}
     MSOURCEB3      {24 1 6}
     MB3R           {10 0.5 4}
     MSOURCEFLAT    {16 1 4}
@@ -941,39 +941,50 @@ via via3 $x $yjog 0.4 0.5
 via via3 $xptrimup $yjog 0.4 0.5
 vline metal3 $xptrimup [lift $xptrimup [strap MPTRIMDIODE 0 high]] $yjog
 
-# Run PBIAS from the MFEEDCASCODE drain to the gate lines of both mirror rows on Metal2
+# Run PBIAS from the MFEEDCASCODE drain to the gate lines of MPDIODE, MSOURCEB1 and MSOURCEFLAT
 diode MPDIODE
 set ypbias1 [gatepin MPDIODE [strip MPDIODE 0]]
 gatepin MSOURCEB1 [strip MSOURCEB1 0]
 set xlink [expr {[get MSOURCEBUF x2] + 0.5}]
-hline metal2 $ypbias1 [strip MPDIODE 0] $xlink 0.15
+hline metal2 $ypbias1 [strip MPDIODE 0] [expr {max($xlink, [strip MSOURCEB1 0])}] 0.15
 set x [strip MFEEDCASCODE [last MFEEDCASCODE 0]]
 vline metal3 $x [lift $x [strap MFEEDCASCODE 0 high]] $ypbias1
 via via2 $x $ypbias1
-set ypbias2 [gatepin MSOURCEBUF [strip MSOURCEBUF end]]
-gatepin MSOURCEFLAT [strip MSOURCEFLAT 0]
-hline metal2 $ypbias2 [strip MSOURCEBUF end] [strip MSOURCEFLAT 0] 0.15
+set ypbias2 [gatepin MSOURCEFLAT [strip MSOURCEFLAT 0]]
+hline metal2 $ypbias2 $xlink [strip MSOURCEFLAT 0] 0.15
 via via2 $xlink $ypbias1
 via via2 $xlink $ypbias2
 
 # Tie the mirror sources to the VDD rail and to a tap over each row, in one NWell
+# The ties of both rows overlap over the rail, so a tie of the second row that lands within 0.8 um
+# of one of the first is bridged to it there. Apart, the two would break M3.b.
+set below {}
 foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEFLAT MPFLATDIODE MSOURCEB3}] {
     set first [lindex $names 0]
     set last [lindex $names end]
     set ytap [expr {max([get $first y2], [get $last y2]) + 0.6}]
     tap nsc [get $first x1] $ytap [get $last x2] [expr {$ytap + 0.36}]
     rect nwell [expr {[get $first x1] - 0.5}] [expr {$row - 0.5}] [expr {[get $last x2] + 0.5}] [expr {max($ytap + 1.0, $ym2)}]
+    set here {}
     foreach name $names {
         set span [strap $name 1 low]
         for {set i 1} {$i < [llength [get $name strips]]} {incr i 4} {
             set x [strip $name $i]
             set y [lift $x $span]
-            vline metal3 $x [expr {min($y, $yvdd)}] [expr {max($ytap + 0.26, $yvdd)}]
+            set ytop [expr {max($ytap + 0.26, $yvdd)}]
+            vline metal3 $x [expr {min($y, $yvdd)}] $ytop
             via via3 $x $yvdd 0.4 0.4
             via {via1 via2} $x [expr {$ytap + 0.18}] 0.3 0.3
             rect metal2 [expr {$x - 0.2}] [expr {$ytap - 0.1}] [expr {$x + 0.2}] [expr {$ytap + 0.46}]
+            foreach {xbelow ybelow} $below {
+                if {abs($x - $xbelow) < 0.8} {
+                    rect metal3 [expr {min($x, $xbelow) - 0.2}] [expr {$yvdd - 0.2}] [expr {max($x, $xbelow) + 0.2}] [expr {$ybelow + 0.2}]
+                }
+            }
+            lappend here $x $ytop
         }
     }
+    set below $here
 }
 
 # Drop VB1 from the MSOURCEB1 drain to its rail, clear of the EN input at the right end
@@ -1018,6 +1029,13 @@ gatepin MSOURCEB3 [strip MSOURCEB3 0]
 hline metal2 $y [strip MPFLATDIODE 0] [strip MSOURCEB3 0] 0.15
 vline metal3 $xpflat $y [lift $xpflat [strap MFLATFOLLOWER 0 high]]
 via via2 $xpflat $y
+
+# Take PFLAT back to the MSOURCEBUF gate on Metal4, over the PBIAS link and MSOURCEFLAT
+set x [strip MSOURCEBUF 0]
+set ygate [gatepin MSOURCEBUF $x]
+via {via2 via3} $x $ygate 0.4 0.4
+via via3 $xpflat $y 0.4 0.4
+hline metal4 $ygate $x $xpflat 0.25
 
 # Hang RFLATBOTTOM from the VSS rail right of the row, FLATSOURCE at its top
 passive rppd RFLATBOTTOM [expr {[get MFLATDIODE x2] + 1.8}] [expr {$yflatrail - 0.33}]

@@ -73,6 +73,8 @@ its divider at the top. The compensator stands in the middle, with CC1, CDIV and
 right of CTANK, and RD alone in a column right of the compensator row. The bias is on the right. Its
 feed row carries the cascodes over their feed devices and RREF at its left end, the two PMOS mirror
 rows stand over it, and the NMOS half of the temperature-flat reference sits over the second row.
+MSOURCEBUF, at the left end of the second row, takes PFLAT on a Metal4 line under the row, past
+MSOURCEFLAT, which stays on PBIAS.
 The trim array is at the lower right, where the 35 trim units sit common-centroid in a 7 by 5 array
 inside a ring of dummies. The figures below come from `signoff run signoff/lna_core.toml`, which
 checks the core on its own at the five corners.
@@ -82,22 +84,23 @@ checks the core on its own at the five corners.
 | Size | 199 by 199 um (39,601 um2) |
 | DRC, the kit's KLayout deck | no violation (density and antenna rules are not run) |
 | LVS, Magic and netgen | 84 devices (parallel ones merged) and 44 nets match |
-| Extracted wiring capacitance | 1066 fF in all, of which 79 fF touch OUT, 14 fF G and 34 fF S |
-| Extracted netlist | 477 devices: 452 MOSFET fingers, 12 resistors and 13 MIM capacitors |
-| Compensator current, code 7 over code 0 | 1.3065 (ss_cold) to 1.3540 (ff_hot), 1.3286 at tt, against 1.26 to 1.40 |
+| Extracted wiring capacitance | 1071 fF in all, of which 80 fF touch OUT, 14 fF G and 34 fF S |
+| Extracted netlist | 472 devices: 447 MOSFET fingers, 12 resistors and 13 MIM capacitors |
+| Compensator current, code 7 over code 0 | 1.3057 (ss_cold) to 1.3530 (ff_hot), 1.3277 at tt, against 1.26 to 1.40 |
 
 The compensator current in the last row is the rise of the supply current over its value with EN low,
 with OUT fed from its own source, so that M1's current stays out (bench/trim_span.spice). M3's sink
 is not trimmed, so the code moves only M2's share and the ratio sits well under the 35/21 of the
-units. Its bounds lie 3 to 4 % outside the schematic's spread over the corners, and the layout gives
-the schematic's figures within 0.00001. With the bit-2 group cut off from its switch the ratio falls
-to 1.133 to 1.153, and tests/faults/layout_bit2_drain_via.patch checks that the row and LVS both
-catch that.
+units. Its bounds lie 3.5 % outside the schematic's spread over the corners on either side, and the
+layout gives the schematic's figures to four places. With the bit-2 group cut off from its switch
+the ratio falls to 1.132 to 1.153, and tests/faults/layout_bit2_drain_via.patch checks that the row
+and LVS both catch that.
 
 The compensator's passives that are still being tuned can be resized in the size array alone, since
 their wiring follows their sizes: RD up to 100 um as one bar, RL2 up to 40 um, and CC1 and CC2 up to
 11 um a side. The square from x = 92 to 101.2 um and y = 134 to 143.2 um is kept free for a capacitor
-of up to 8 um a side from drain2 to VSS.
+of up to 8 um a side from drain2 to VSS. DRC and LVS pass with RD at 60 and 76 um and CC2 at 10 and
+11 um.
 
 ## Not yet covered
 

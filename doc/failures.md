@@ -130,6 +130,10 @@ Each was found by `signoff run signoff/lna_core.toml` or by a scratch extraction
   0.56 mA, so the trimmed share of the compensator current, and with it the ratio, rose. The bounds
   were reset to 1.26 to 1.40, 3 to 4 % outside the new spread, and the bit-2 fault reads 1.133 to
   1.153 against them.
+- After MSOURCEBUF went from 12 to 7 fingers, the second mirror row moved left by 6.9 um and a VDD
+  tie of MPFLATDIODE landed 0.14 um from one of MSOURCEB1 where both cross the VDD rail (M3.b in
+  `signoff run signoff/lna_core.toml --only drc,lvs`). Ties of the two rows within 0.8 um of each
+  other are now bridged on Metal3 over the rail.
 
 ## Product split hidden by an off-centre tank
 
