@@ -26,11 +26,11 @@ array set size {
     MOFF2          {40 0.13 8}
     MOFF3          {20 0.13 4}
     RL2            {1 36}
-    RD             {1 68}
+    RD             {1 54}
     RG2            {0.5 4}
     CC1            {9.3 9.3}
     CDIV           {7 7}
-    CC2            {10.5 10.5}
+    CC2            {9.3 9.3}
     CG2            {20 20}
     MTRIM          {8 1 2}
     MPTRIMDIODE    {32 1 8}
