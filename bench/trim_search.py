@@ -73,7 +73,9 @@ chosen = max(candidates, key=lambda row: row[1])[0]
 
 # Write the table and the chosen code
 corner = os.environ["SIGNOFF_CORNER"]
-lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from the schematic",
+netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+source = "the extracted core" if "extracted by" in netlist else "the schematic"
+lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from {source}",
          "code,iip3_dbm,slope_lower,slope_upper,phase_turn_deg,accepted"]
 lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{turn:.1f},{'yes' if accepted else 'no'}"
           for code, iip3, lower, upper, turn, accepted in rows]
