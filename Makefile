@@ -79,7 +79,7 @@ layout-image: build/layout/lna_core.gds
 # Run every bench at typical and print the table
 # A missed row is a result, not a broken build, so only a bench that gave no figure stops make.
 TABLE := build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
-run: netlists $(VENV)/done
+run: netlists layout $(VENV)/done
 	@rm -f $(TABLE)
 	-signoff sim signoff/lna.toml $(BENCHES) --corner tt
 	@test -f $(TABLE) || { echo "error: signoff sim wrote no table"; exit 1; }
@@ -98,11 +98,11 @@ signoff: netlists layout $(VENV)/done
 
 test: pytest signoff
 
-trim: netlists $(VENV)/done
+trim: netlists layout $(VENV)/done
 	signoff sim signoff/lna.toml trim --corner tt
 
 # Run the benches once at the crossings of the supply, temperature and passive ranges
-crossings: netlists $(VENV)/done
+crossings: netlists layout $(VENV)/done
 	@mkdir -p build
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 2 | tee build/crossings.log
 

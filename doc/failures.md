@@ -294,3 +294,33 @@ specification's 10 dB. The buffer's current followed the PTAT reference and fell
 ss_cold against 10.15 dB from PBIAS, and 10.81 dB at ss_hot (`signoff sim signoff/lna.toml sparam
 --schematic`, copies of the project). M5's margin at ss_hot was then 49 mV, so M5 went from 512 to
 640 um and its replica from 4 to 5 um, which gave 56 mV.
+
+## IIP3 rise on the extracted core
+
+The extracted core lags the injection by a further 10 to 13 degrees against the schematic (wiring
+capacitance on source3, inject and OUT), so RD 68 um with CC2 10.5 um left the lower product near a
+null (-176 degrees) and the upper one at +153 degrees, and the bench stopped on a lower slope of 2.43
+(`signoff sim signoff/lna.toml iip3 --corner tt`, extracted core, code 3). These pairs of RD and CC2
+were then run the same way, each on a copy of the project with the size array changed.
+
+| RD (um) | CC2 (um) | RL2 (um) | Phases, lower and upper (degrees) | Ratios | Rise (dB) |
+|---|---|---|---|---|---|
+| 48 | 9.0 | 36 | -157, +172 | 1.03, 0.95 | 4.52 |
+| 52 | 9.5 | 36 | -163, +166 | 1.08, 0.99 | 5.36 |
+| 54 | 9.3 | 36 | -162, +167 | 1.00, 0.91 | 5.77 |
+| 56 | 9.5 | 36 | -165, +165 | 1.01, 0.91 | 5.51 |
+| 56 | 9.3 | 38 | -164, +165 | 1.01, 0.92 | 5.66 |
+| 56 | 10.0 | 36 | -168, +161 | 1.10, 0.99 | 4.41 |
+| 58 | 9.6 | 36 | -166, +163 | 0.99, 0.90 | 5.10 |
+| 60 | 10.0 | 36 | -170, +159 | 1.02, 0.92 | 4.27 |
+
+RD 54 um with CC2 9.3 um was kept. The trim search on the extracted core then chose code 2 with
++11.27 dBm, and `signoff run signoff/lna.toml` gave a rise of 5.86 dB at tt against the
+specification's 6 dB. The limit comes from the spread between the products, not from the strength or
+the mean phase. At the best points the injected products lie about 30 degrees apart and the upper
+one is 0.91 of the lower against the own products, so the best common scale and phase leave a
+residue of about 0.26 of the own IM3 on each, which is 11.7 dB less IM3. Switching the compensator
+on also costs 0.35 dB of gain, so the rise in IIP3 is near (11.7 - 0.35)/2 = 5.7 dB, close to the
+5.86 dB measured. A lower tank Q did not narrow the spread on the schematic (see the note on the
+injection phase). With the notes on the first cut, the gate bias and the tracking over the corners,
+this is the fourth recorded attempt at the rise.
