@@ -34,7 +34,7 @@ C {lab_pin.sym} 770 -30 0 1 {name=l8 lab=drain2}
 C {lab_pin.sym} 770 30 0 1 {name=l9 lab=source2}
 C {lab_pin.sym} 770 0 0 1 {name=l10 lab=VSS}
 T {3.6 um2, 1:1 with MG2R.
-Vov 0.45 V at tt keeps its IM3
+Vov near 0.3 V at tt keeps its IM3
 compressive at every corner.
 M1's 0.13 um would need 2 mA
 for this area and overdrive} 730 50 0 0 0.2 0.2 {}

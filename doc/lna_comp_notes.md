@@ -2,14 +2,15 @@
 
 The compensator puts about 54 % of OUT on the gate of M2 through CC1, against CDIV and M2's own gate
 capacitance. M2 is a common-source stage with RL2 to VDD, and M3 follows M2's drain. M3 returns the
-third-order current to OUT through RD and CC2. The return path is mostly capacitive because the
-amplifier's own IM3 at OUT lags the cube of the tones by 110 to 130 degrees, so CC2 carries the
-injection and RD sets its phase.
+third-order current to OUT through RD and CC2. CC2 sets the strength of the injection and RD its
+phase. RD's corner with CC2 lies near the band (385 ohm against 560 ohm of CC2's reactance at
+2.2 GHz), so RD turns the injection by tens of degrees, which the centred output tank needs.
 
 Two sources make the injected IM3, and they add in phase. M2's third-order term is compressive, which
 is the sign that cancels the amplifier's own. The follower M3 adds its own, because its Vgs is the
-square root of its current and it drives CC2's current from a small bias. At tt and code 3 the
-follower carries about 70 % of the IM3 at source3 and M2 about 30 %. M2's part falls with mobility at
+square root of its current and it drives CC2's current from a small bias. On the first design with
+a flat sink, at tt and code 3, the follower carried about 70 % of the IM3 at source3 and M2 about
+30 %. M2's part falls with mobility at
 105 C. The follower's part rises there, because its sink current is held flat over temperature
 instead of following IREF, so the two temperature laws partly cancel.
 
@@ -31,20 +32,20 @@ tone leaves at least 50 mV of overdrive at the trough at every corner and code, 
 
 | Device | Size | Value and reason |
 |---|---|---|
-| M2 | sg13_lv_nmos 10.4/0.35 um, 4 fingers | 3.6 um^2, 1:1 with MG2R, 0.53 mA at code 3 |
-| RL2 | rsil 1/32 um | about 225 ohm, the largest drop that leaves the sink 50 mV at ss_hot and code 7 |
+| M2 | sg13_lv_nmos 10.4/0.35 um, 4 fingers | 3.6 um^2, 1:1 with MG2R, 0.49 mA at code 2 |
+| RL2 | rsil 1/36 um | about 253 ohm, a drop that leaves every device 50 mV at ss_hot and code 7 |
 | M3 | sg13_lv_nmos 60/0.5 um, 12 fingers | narrow, so that its own IM3 is large, and a small gate load on RL2 |
-| MSINK | sg13_lv_nmos 80/0.5 um, 16 fingers | 0.59 mA, 8 times MB3R, flat over temperature |
-| RD | rsil 1/24 um | about 172 ohm, same width and orientation as RL2 |
-| CC1, CDIV, CC2 | cap_cmim 9.3, 7 and 8.5 um square | 130, 75 and 108 fF |
+| MSINK | sg13_lv_nmos 80/0.5 um, 16 fingers | 0.58 mA, 8 times MB3R, flat over temperature |
+| RD | rsil 1/54 um | about 385 ohm, same width and orientation as RL2 |
+| CC1, CDIV, CC2 | cap_cmim 9.3, 7 and 9.3 um square | 130, 75 and 130 fF |
 | RG2 | rppd 0.5/4 um | 2 kohm, so that M2's gate bias settles in about 1 ns |
 | MOFF2 | sg13_lv_nmos 40/0.13 um, 8 fingers | opens M2's source with EN low |
 | MOFF3 | sg13_lv_pmos 20/0.13 um, 4 fingers | holds source3 at VDD with EN low |
 
 M2 does not have M1's length. A lone device at M1's current density sits near the null of its
 third-order term, where the sign of that term changes over the corners, and the two-tone swing makes
-it expansive there. At 0.35 um M2 needs 0.53 mA for a compressive term at every corner and a 50 mV
-trough. M2's current is a weak lever on the injection in this circuit: scaling it by 1.67 (code 0 to
+it expansive there. At 0.35 um M2 needs about 0.5 mA for a compressive term at every corner and a
+50 mV trough. M2's current is a weak lever on the injection in this circuit: scaling it by 1.67 (code 0 to
 code 7) raises the injected IM3 by only 18 % at every corner.
 
 The sink is not trimmed. M3's own distortion falls as its current rises, so a trimmed sink would
@@ -60,19 +61,21 @@ troughs of the swing coupled through CC2, and the slope with the compensator off
 
 The iip3 bench prints the injected against the own IM3 of each product at -30 dBm
 (inject_ratio_lower, inject_ratio_upper and their phases), taken as V(OUT) with the compensator on,
-less off, over off. The table gives them at code 3 from `signoff sim signoff/lna.toml iip3` at the
-five corners, with each ratio also relative to its value at tt.
+less off, over off. The table gives them at code 2 from `signoff run signoff/lna.toml` (`make test`)
+on the extracted core.
 
-| Corner | Lower ratio | Upper ratio | Relative to tt | Phases (degrees) | IIP3 on, off (dBm) | Slopes on |
-|---|---|---|---|---|---|---|
-| tt | 1.032 | 0.845 | 1, 1 | -167, +169 | +10.26, +4.09 | 2.99, 2.95 |
-| ss_hot | 0.669 | 0.581 | 0.65, 0.69 | -179, +143 | +5.39, +2.79 | 2.99, 3.03 |
-| ss_cold | 0.945 | 0.804 | 0.92, 0.95 | -171, +168 | +9.24, +3.03 | 2.91, 2.86 |
-| ff_cold | 0.870 | 0.694 | 0.84, 0.82 | -161, -174 | +9.37, +4.33 | 3.00, 2.95 |
-| ff_hot | 0.739 | 0.598 | 0.72, 0.71 | -157, +173 | +8.19, +4.53 | 3.00, 3.06 |
+| Corner | Ratios, lower and upper | Phases (degrees) | IIP3 on, off (dBm) | Steepest slope on |
+|---|---|---|---|---|
+| tt | 0.96, 0.88 | -162, +167 | +11.26, +5.40 | 2.99 |
+| ss_hot | 0.44, 0.41 | +173, +137 | +4.81, +3.73 | 3.03 |
+| ss_cold | 1.10, 1.07 | -165, +166 | +9.69, +4.96 | 3.17 |
+| ff_cold | 1.18, 1.05 | -143, -169 | +8.94, +6.80 | 3.13 |
+| ff_hot | 0.56, 0.50 | -159, +168 | +8.55, +5.84 | 3.03 |
 
-Every corner is less compensated than tt, so none approaches a null, and every slope with the
-compensator on lies within 2.86 to 3.06. The hot corners fall under 0.8 of tt (see Known limits).
+The hot corners are undercompensated and the cold ones slightly over, and no corner reaches a null:
+every slope with the compensator on lies within 2.99 to 3.17. The phase at ff_cold leads by about
+20 degrees, because RD and CC2 are at their best-case values there and RD's corner moves up in
+frequency.
 
 ## Mismatch
 
@@ -81,89 +84,62 @@ sample, at code 5. That step holds M2, the sink, the VG2 replica and the PTRIM f
 device name, so the bench runs unchanged on the extracted core. The threshold of M2 is read from the
 device, which it finds by its nets.
 
-| Quantity, 30 samples at tt and code 5 | Mean | Sigma |
+| Quantity, 30 samples at tt and code 5, extracted core | Mean | Sigma |
 |---|---|---|
-| Supply step (icomp_ua) | 1838 uA | 1.47 % of the mean |
-| M2 threshold (vth_m2_mv) | | 2.20 mV |
+| Supply step (icomp_ua) | 1831 uA | 1.70 % of the mean |
+| M2 threshold (vth_m2_mv) | | 2.06 mV |
+
+One code step moves the supply step by 69 uA, 3.8 % of its value at code 5, so three sigma of
+mismatch (5.1 %) is 1.3 code steps. The trim therefore keeps two codes on either side of the code
+chosen at tt, which code 2 leaves with codes 0 to 4.
 
 ## Currents against code
 
-From `signoff sim signoff/lna.toml trim_currents --corner tt` (schematic, tt, 1.2 V, 27 C).
+From `signoff sim signoff/lna.toml trim_currents --corner tt --schematic` (tt, 1.2 V, 27 C). The bench
+names devices, so it runs on the schematic only.
 
 | Code | M2 (uA) | MSINK (uA) | VG2 replica (uA) | Sink replica (uA) | Supply (mA) |
 |---|---|---|---|---|---|
-| 0 | 421 | 590 | 395 | 57.8 | 13.94 |
-| 1 | 456 | 589 | 432 | 57.8 | 14.01 |
-| 2 | 491 | 587 | 469 | 57.8 | 14.08 |
-| 3 | 525 | 585 | 507 | 57.8 | 14.15 |
-| 4 | 559 | 584 | 544 | 57.8 | 14.22 |
-| 5 | 593 | 582 | 581 | 57.8 | 14.29 |
-| 6 | 626 | 580 | 618 | 57.8 | 14.36 |
-| 7 | 660 | 579 | 655 | 57.8 | 14.43 |
+| 0 | 420 | 588 | 395 | 57.8 | 15.22 |
+| 1 | 455 | 586 | 432 | 57.8 | 15.29 |
+| 2 | 490 | 584 | 469 | 57.8 | 15.36 |
+| 3 | 524 | 582 | 507 | 57.8 | 15.43 |
+| 4 | 558 | 581 | 544 | 57.8 | 15.50 |
+| 5 | 591 | 579 | 581 | 57.8 | 15.57 |
+| 6 | 625 | 577 | 618 | 57.8 | 15.64 |
+| 7 | 658 | 575 | 655 | 57.8 | 15.71 |
 
-The block draws 1.11 mA at code 3, under the 1.5 mA first budgeted, because the sink was lowered to
-make the follower's IM3 large. With EN low the supply current is 12.46 mA and M2 and MSINK carry under
-0.1 uA.
+With EN low the supply current is 13.75 mA and M2 and MSINK carry under 0.1 uA.
 
 ## Tuning
 
-You tune the compensator at tt with `signoff sim signoff/lna.toml iip3 --corner tt`, and check the
-headroom bench at every corner, with the code held at 3.
+You tune the compensator at tt on the extracted core with `signoff sim signoff/lna.toml iip3 --corner
+tt`, and check the headroom bench at every corner, with the code held at the middle of the range.
+RD, RL2, CC1 and CC2 can be resized in the layout's size array and on the sheet alone.
 
-1. Set CC1 so that the headroom bench reads m2_trough_mv near 60 to 80 mV at ff_cold. The trough
-   falls with the swing at OUT, and IM3 from M2 grows with the cube of the divider ratio.
-2. Set RL2 to the largest length that keeps MSINK at 50 mV or more at ss_hot and code 7.
-3. Set the phase with RD, so that the mean of inject_phase_lower_deg and inject_phase_upper_deg
-   (taken between 0 and 360 degrees) sits at 180.
-4. Set the strength with CC2, then run `make trim`. CC2 is the steepest part, because the follower's
-   IM3 grows with the cube of the current it drives into CC2. Aim for inject_ratio_lower near 1.05,
-   which leaves both products with the same residue while the upper ratio is 0.82 of the lower.
+1. Set CC1 so that the headroom bench reads m2_trough_mv near 60 to 100 mV at the cold corners.
+2. Set RL2 to the largest length that keeps every device 50 mV from Vdsat at ss_hot and code 7.
+3. Set the phase with RD, so that the two inject_phase figures lie about equally far either side of
+   180 degrees. RD turns the injection by about 1 degree per um near 54 um.
+4. Set the strength with CC2 so that inject_ratio_lower is near 1, then run `make trim`. CC2 is the
+   steepest part, since the follower's IM3 grows with the cube of the current that it drives into
+   CC2. RD and CC2 move together, so step both (doc/failures.md gives the pairs that were run).
 5. Use the sink current (MSOURCEB3 in lna_bias) only after CC2, since it moves the corners as well.
 
-The table gives the change of each figure at tt and code 3 for one step of each part, from the
-schematic with the present amplifier, each from a run of the iip3 deck at tt.
-
-| Part and step | IIP3 on | Ratio, lower and upper | Phase, lower and upper | gain_loss_db | Slopes on |
-|---|---|---|---|---|---|
-| CC2 8.8 um (+7 %) | -0.93 dB | +13 %, +13 % | -2, -2 degrees | +0.02 dB | 3.15, 3.10 |
-| CC2 8.2 um (-7 %) | -0.99 dB | -12 %, -12 % | +1, +2 degrees | -0.02 dB | 2.92, 2.95 |
-| CC2 9.5 um (+25 %) | -4.12 dB | +48 %, +47 % | -5, -7 degrees | +0.05 dB | 3.26, 3.28 |
-| CC2 7.6 um (-20 %) | -2.96 dB | -33 %, -32 % | +4, +5 degrees | -0.06 dB | 3.01, 3.01 |
-| RD 29 um (+21 %) | -1.07 dB | -6 %, -6 % | -3, -3 degrees | -0.02 dB | 2.87, 2.98 |
-| RD 19 um (-21 %) | -1.22 dB | +6 %, +6 % | +3, +3 degrees | +0.03 dB | 3.05, 2.91 |
-| RL2 38 um (+19 %) | -0.99 dB | +15 %, +16 % | -3, -3 degrees | +0.09 dB | 3.17, 3.13 |
-| RL2 26 um (-19 %) | -1.21 dB | -16 %, -16 % | +3, +3 degrees | -0.09 dB | 2.94, 2.94 |
-| CDIV 6 um (-27 %) | -0.77 dB | +11 %, +10 % | -1, 0 degrees | +0.04 dB | 3.12, 3.04 |
-| CC1 10.3 um (+23 %) | -0.38 dB | +10 %, +10 % | -2, -1 degrees | +0.05 dB | 3.11, 3.04 |
-| Sink +17 % (MSOURCEB3 28 um) | -1.20 dB | -16 %, -15 % | +2, +2 degrees | +0.02 dB | 2.95, 2.97 |
-| Sink -17 % (MSOURCEB3 20 um) | -2.34 dB | +23 %, +22 % | -3, -3 degrees | -0.02 dB | 3.28, 3.24 |
-
-The nominal point reads +10.26 dBm on and +4.09 dBm off, a rise of 6.18 dB, ratios 1.032 and 0.845
-at -167 and +169 degrees, gain_loss_db 0.48, and slopes 2.99 and 2.95. Every step lowers IIP3 because
-the nominal point sits at the optimum. CC2 also loads OUT with the compensator off, so it moves IIP3
-off as well (+0.34 dB for the larger step). The limits of the other parts come from the headroom
-bench: RL2 at 38 um leaves MSINK 25 mV at ss_hot and code 7 (67 mV nominal), and CC1 at 10.3 um or
-CDIV at 6 um leaves a trough of 68 mV at ff_cold and code 0 (81 mV nominal).
-
-The trim search (doc/trim_search.csv) peaks at code 3 with +10.26 dBm, and code 4 reads +10.23 dBm.
-Codes 0 and 7 read +9.54 and +9.46 dBm, since the trim scales M2 alone.
+The trim search (doc/trim_search.csv, extracted core) peaks at code 2 with +11.27 dBm, code 1 reads
++11.25 and code 3 +11.20 dBm. Codes 0 and 7 read +11.00 and +10.55 dBm, since the trim scales M2
+alone.
 
 ## Known limits
 
-The rise at tt is held near 6.2 dB by the amplifier's own products, not by the strength of the
-injection. With the compensator off, the two products at OUT lie 0.17 dB apart, but the injected
-ones differ from them by 24 degrees of phase and by a factor of 0.82 in amplitude (upper against
-lower). The output tank resonates near 2.17 GHz, so the tone at 2.4 GHz is 0.9 of the one at 2.3 GHz
-at OUT and the tones' phases turn by about 13 degrees per 100 MHz, which enters M2 three times over.
-The best common scale and phase then leave a residue of 0.24 of the own IM3 on both products, which
-is what the nominal point reaches. A 7 dB rise needs the tank centred on the band, which equalises
-the tones, and a smaller turn of the tones' phase between 2.3 and 2.4 GHz. A smaller RD leads both
-injected products by the same angle and leaves the 24 degrees unchanged.
+The rise at tt is 5.86 dB on the extracted core, under the specification's 6 dB. It is held there by
+the spread between the products, not by the strength or the mean phase of the injection. The injected
+products lie about 30 degrees apart against the own ones, and the upper one is 0.91 of the lower, so
+the best common scale and phase leave a residue of about a quarter of the own IM3 on each.
 
-The hot corners are undercompensated. Against tt the ratio is 0.65 and 0.69 at ss_hot and 0.72 and
-0.71 at ff_hot. A sink falling as T^-0.5 lifts them to 0.77 and 0.83, but takes ff_cold to 0.59. The
-flat sink is the balance between the two ends. At ss_hot the injected phase also turns by 12 to 26
-degrees, from RL2 and RD rising 41 % at that corner.
+The injection moves over the corners more than on the first design with a flat sink, because RD's
+corner with CC2 lies near the band and the passive corners move it. The ratio against tt is 0.46 at
+ss_hot and 1.23 at ff_cold on the lower product.
 
 The compensator loads OUT, so the output tank must be tuned with it in place. Switching it on costs
-0.48 dB of gain at tt (gain_loss_db).
+0.35 dB of gain at tt (gain_loss_db).
