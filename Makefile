@@ -22,13 +22,13 @@ space := $(empty) $(empty)
 all: run
 
 help:
-	@echo "make           build the netlists and run every bench at tt (about 1 minute)"
+	@echo "make           build the netlists and the layout and run every bench at tt on the extracted core"
 	@echo "make netlists  netlist the xschem leaves into build/spice"
 	@echo "make layout    draw lna_core in Magic into build/layout/lna_core.gds (seconds)"
 	@echo "make layout-image  redraw doc/img/lna_core_layout.png from that GDS (seconds)"
-	@echo "make test      run the Python tests, then signoff run on each configuration (about 3 minutes)"
-	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (about 2 minutes)"
-	@echo "make crossings run the benches at the six crossings of the ranges (about 15 minutes)"
+	@echo "make test      run the Python tests, then signoff run on each configuration (about 14 minutes)"
+	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (TRIM_WORKERS=2 by default)"
+	@echo "make crossings run the benches at the six crossings of the ranges on the extracted core"
 	@echo "make datasheet redraw the plots in doc/img from the last make test (seconds)"
 	@echo "make clean     remove build/ and the virtual environment"
 

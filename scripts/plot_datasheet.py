@@ -22,6 +22,10 @@ images = root / "doc" / "img"
 images.mkdir(exist_ok=True)
 code = int(re.search(r"(?m)^\.param\s+trim_code\s*=\s*(\d)", (root / "netlist" / "trim_code.spice").read_text())[1])
 
+# Name the netlist that the run simulated
+cells = (runs / "iip3" / "tt" / "cells.spice").read_text(errors="replace")
+source = "extracted core" if "extracted by" in cells else "schematic"
+
 
 def save(figure, name):
     path = images / name
@@ -48,7 +52,7 @@ axis.plot(network.f[band] / 1e9, network.s_db[band, 0, 0], label="S11")
 axis.axvspan(2.3, 2.4, color="0.9")
 axis.set_xlabel("frequency (GHz)")
 axis.set_ylabel("dB")
-axis.set_title(f"S-parameters at tt, code {code} (schematic)")
+axis.set_title(f"S-parameters at tt, code {code} ({source})")
 axis.grid(True, alpha=0.4)
 axis.legend()
 figure.tight_layout()
@@ -64,7 +68,7 @@ for state, style in (("off", "0.6"), ("on", "C0")):
 axis.set_ylim(-140, 0)
 axis.set_xlabel("frequency (GHz)")
 axis.set_ylabel("V(OUT) (dBV)")
-axis.set_title("Two tones at -24 dBm each, tt (schematic)")
+axis.set_title(f"Two tones at -24 dBm each, tt ({source})")
 axis.grid(True, alpha=0.4)
 axis.legend()
 figure.tight_layout()

@@ -24,8 +24,8 @@ VSS ────LLLL─── S ──┘                                       
 ```
 
 Lg, Ls and Ld are lumped models with a Q of 10 at 2.35 GHz (netlist/ind_q10.spice) and sit outside
-the core, as do the 200 fF mixer load and, until signoff/lna.toml simulates the extracted core, the
-estimated wire loads of 30 fF on OUT and 15 fF on G and S.
+the core, as does the 200 fF mixer load. lna_core is drawn in Magic (199 by 199 um), and every
+row of signoff/lna.toml simulates its extraction.
 
 ## Ports
 
@@ -44,55 +44,67 @@ testbench applies it at every corner.
 
 ## Results
 
-Every figure below comes from the schematic netlists (signoff/lna.toml does not simulate the drawn
-core yet), from one run of `signoff run signoff/lna.toml` over the five corners (tt; ss at 1.08 V
-and 105 C or -40 C; ff at 1.32 V and 105 C or -40 C, with the matching passive corners). The worst value over the corners is
-given, with the corner where it fell. The trim code is 3 bits, and code 7 was chosen at tt.
+Every figure below comes from one run of `signoff run signoff/lna.toml` (the run of `make test`) on
+the extracted lna_core (capacitances only) with the lna_buf netlist, over the five corners (tt; ss
+at 1.08 V and 105 C or -40 C; ff at 1.32 V and 105 C or -40 C, with the matching passive corners).
+signoff's own table calls this "on the schematic" because lna_buf has no layout. The worst value
+over the corners is given, with the corner where it fell. Code 2 was chosen at tt by `make trim` on
+the extracted core.
 
 | Row | Specification's limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| IIP3 at tt, compensator on | at least -7 dBm | +8.50 dBm | tt | met |
-| IIP3 at every corner, compensator on | at least -7 dBm | no figure at ff_cold and ff_hot | | open: IM3 slope outside 2.5 to 3.5 there |
-| IIP3 rise, compensator on less off | at least 6 dB | 5.82 dB | tt | open |
-| IIP3 at tt (stretch) | at least +3 dBm | +8.50 dBm | tt | met |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.08 dB | ss_hot | met |
-| S11, 2.3 to 2.4 GHz | at most -6 dB | -10.08 dB | ss_cold | met |
-| NF at 2.35 GHz | at most 5 dB | 4.29 dB | ss_hot | met |
-| Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 172 | ff_hot | met |
-| b, 0.1 to 10 GHz, both EN states, every code | above 0 | 0.048 | ff_hot | met |
-| Supply power at tt | at most 20 mW | 17.65 mW | tt | met |
-| Ring-down time constant, on over off | at most 1.5 | 1.07 | ff_cold | met |
-| Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0218 | tt | met |
-| M2 threshold, sigma, 30 samples | reported | 2.27 mV | tt | reported |
-| Headroom at code 7 (own row) | at least 50 mV | 54 mV | ss_hot | met |
+| IIP3 at tt, compensator on | at least -7 dBm | +11.26 dBm | tt | met |
+| IIP3 at every corner, compensator on | at least -7 dBm | +4.81 dBm | ss_hot | met |
+| IIP3 rise, compensator on less off | at least 6 dB | 5.86 dB | tt | open: missed after four recorded attempts |
+| IIP3 at tt (stretch) | at least +3 dBm | +11.26 dBm | tt | met |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.62 dB | ss_cold | met |
+| S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB | ss_cold | met |
+| NF at 2.35 GHz | at most 5 dB | 3.44 dB | ss_hot | met |
+| Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 193 | ff_hot | met |
+| b, 0.1 to 10 GHz, both EN states, every code | above 0 | 0.209 | ff_hot | met |
+| Supply power at tt | at most 20 mW | 18.44 mW | tt | met |
+| Ring-down time constant, on over off | at most 1.5 | 0.967 | ff_cold | met |
+| Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0170 | tt | met |
+| M2 threshold, sigma, 30 samples | reported | 2.06 mV | tt | reported |
+| Headroom over the -24 dBm swing (own row) | at least 50 mV | 55.4 mV | ss_hot | met |
+| M2's overdrive at the trough (own row) | at least 50 mV | 93.7 mV | ss_cold | met |
+| IM3 slope, compensator off (own row) | at most 3.05 | 3.032 | ff_hot | met |
+| Product split, compensator off (own row) | at most 2 dB | 2.40 dB | ff_cold | open |
+| Gain lost to the compensator (own row) | at most 1.5 dB | 0.41 dB | ss_cold | met |
+| Least S11 and greatest S21 at tt (own rows) | 2.25 to 2.45 GHz | 2.34 and 2.27 GHz | tt | met |
 | Model against transistors | within 3 dB | | | open: no model yet |
 | Model IIP3 over the grid | at least -7 dBm | | | open: no model yet |
 
 The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. The noise
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
-buffer.
+buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its
+extraction and the ratio of its compensator current at code 7 to code 0) and ends SIGNOFF PASS.
+doc/datasheet.md gives every figure at tt and at its worst corner, and doc/crossings.md the same
+benches at the crossings of the ranges.
 
 ## Getting started
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), Python
-3.11 with venv, and the `signoff` command, which judges every row of the specification at every corner.
+The project needs ngspice 45, xschem, Magic, KLayout and netgen, the IHP SG13G2 PDK under `PDK_ROOT`
+(default /opt/pdk), Python 3.11 with venv, and the `signoff` command, which judges every row of the
+specification at every corner and extracts the drawn core.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending.
 
 On a fresh machine two commands do all the set-up and the work:
 
 ```
-make          # netlists the leaves, installs the Python package in .venv, runs every bench at tt
+make          # netlists the leaves, draws the core, installs the Python package in .venv, runs every bench at tt
 make test     # runs the Python tests, then signoff run on each configuration in signoff/
 ```
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | the netlists and every bench at tt, with the results table | about 1 minute |
-| `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | about 3 minutes |
+| `make` | the netlists, the layout, and every bench at tt on the extracted core, with the results table | about 10 minutes |
+| `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | 14 minutes |
 | `make layout` | draws lna_core in Magic into build/layout/lna_core.gds | seconds |
 | `make layout-image` | redraws doc/img/lna_core_layout.png from that GDS | seconds |
-| `make trim` | sweeps the 8 codes at tt, writes doc/trim_search.csv and netlist/trim_code.spice | about 2 minutes |
+| `make trim` | sweeps the 8 codes at tt on the extracted core, writes doc/trim_search.csv and netlist/trim_code.spice | 13 minutes with TRIM_WORKERS=4 (the default is 2) |
+| `make crossings` | runs the benches at the six crossings of the ranges on the extracted core | 34 minutes when run with 4 jobs (the target runs 2) |
 | `make datasheet` | redraws the plots in doc/img from the last `make test` | seconds |
 | `make help` | lists the targets | |
 
@@ -111,5 +123,5 @@ mismatch).
 | python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the LNA and of the drawn core, the locked limits and the list of open items |
-| scripts/ | the generator of the lna_bias sheet, of the datasheet plots and of the layout image |
-| doc/ | the datasheet, design notes, the review table, failure notes, the trim search and the CI time |
+| scripts/ | the generators of the datasheet plots and of the layout image |
+| doc/ | the datasheet, the block notes, the review table, failure notes, the crossings, the trim search and the CI time |

@@ -5,8 +5,9 @@ IHP SG13G2 and one supply. A post-IM3 compensator at its output cancels part of 
 intermodulation, and a 3-bit trim sets the compensator current. You feed it a PTAT reference current,
 an enable and the trim code, and you load OUT with the mixer.
 
-The electrical figures on this page come from the schematic netlists and from the run named beside
-them, since signoff/lna.toml does not simulate the drawn core yet. No figure comes from the model yet.
+The electrical figures on this page come from the extracted lna_core (capacitances only, from the
+drawn layout) with the lna_buf netlist, in the run named beside them. No figure comes from the model
+yet.
 
 ## Operating conditions
 
@@ -23,25 +24,39 @@ them, since signoff/lna.toml does not simulate the drawn core yet. No figure com
 
 ## Electrical characteristics
 
-Over the five corners of `signoff run signoff/lna.toml`: tt at 1.2 V and 27 C; ss with worst-case
-passives at 1.08 V and 105 C (ss_hot) or -40 C (ss_cold); ff with best-case passives at 1.32 V and
-105 C (ff_hot) or -40 C (ff_cold). The trim code is 7, chosen at tt by `make trim`.
+Over the five corners of `signoff run signoff/lna.toml` (the run of `make test`): tt at 1.2 V and
+27 C; ss with worst-case passives at 1.08 V and 105 C (ss_hot) or -40 C (ss_cold); ff with best-case
+passives at 1.32 V and 105 C (ff_hot) or -40 C (ff_cold). The trim code is 2, chosen at tt by
+`make trim` on the extracted core.
 
-| Parameter | Specification's limit | Min | tt | Max | Note |
+| Parameter | Specification's limit | Least (corner) | tt | Greatest (corner) | Note |
 |---|---|---|---|---|---|
-| IIP3, compensator on | at least -7 dBm | | +8.50 dBm | | no valid figure at ff_cold and ff_hot, where the IM3 slope leaves 2.5 to 3.5 |
-| IIP3, compensator off | | | +2.69 dBm | | |
-| IIP3 rise | at least 6 dB at tt | | 5.82 dB | | under the limit |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 11.08 dB (ss_hot) | 12.76 dB | 13.42 dB (ff_cold) | RFIN to RFOUT through the buffer |
-| S11, 2.3 to 2.4 GHz | at most -6 dB | -11.25 dB (tt) | -11.25 dB | -10.08 dB (ss_cold) | |
-| NF at 2.35 GHz | at most 5 dB | 2.41 dB (ff_cold) | 3.13 dB | 4.29 dB (ss_hot) | at OUT, source at 290 K |
-| Rollett K, 0.1 to 10 GHz | above 1 | 172 (ff_hot) | 224 | | both EN states, every code |
-| b, 0.1 to 10 GHz | above 0 | 0.048 (ff_hot) | 0.066 | | both EN states, every code |
-| Supply power | at most 20 mW at tt | | 17.65 mW | | reference current included |
-| Ring-down, on over off | at most 1.5 | | 1.04 | 1.07 (ff_cold) | codes 0 and 7 |
-| Compensator current, sigma over mean | at most 0.0833 | | 0.022 | | 30 mismatch samples at tt |
-| M2 threshold, sigma | reported | | 2.27 mV | | 30 mismatch samples at tt |
-| Headroom at code 7 | at least 50 mV (own row) | 54 mV (ss_hot) | 214 mV | | least Vds less Vdsat on the signal path |
+| IIP3, compensator on | at least -7 dBm | +4.81 dBm (ss_hot) | +11.26 dBm | | |
+| IIP3, compensator off | | +3.73 dBm (ss_hot) | +5.40 dBm | +6.80 dBm (ff_cold) | |
+| IIP3 rise | at least 6 dB at tt | | 5.86 dB | | under the limit, see doc/failures.md |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.62 dB (ss_cold) | 11.70 dB | | RFIN to RFOUT through the buffer |
+| S11, 2.3 to 2.4 GHz | at most -6 dB | | -21.99 dB | -14.77 dB (ss_cold) | |
+| NF at 2.35 GHz | at most 5 dB | 2.12 dB (ff_cold) | 2.62 dB | 3.44 dB (ss_hot) | at OUT, source at 290 K |
+| Rollett K, 0.1 to 10 GHz | above 1 | 193 (ff_hot) | 212 | | both EN states, every code |
+| b, 0.1 to 10 GHz | above 0 | 0.209 (ff_hot) | 0.262 | | both EN states, every code |
+| Supply power | at most 20 mW at tt | | 18.44 mW | | reference current included |
+| Ring-down, on over off | at most 1.5 | | 0.950 | 0.967 (ff_cold) | codes 0, 2 and 7 |
+| Compensator current, sigma over mean | at most 0.0833 | | 0.0170 | | 30 mismatch samples at tt |
+| M2 threshold, sigma | reported | | 2.06 mV | | 30 mismatch samples at tt |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst (corner) | tt |
+|---|---|---|---|
+| Headroom over the -24 dBm swing, codes 0 and 7 | at least 50 mV | 55.4 mV (ss_hot) | 196.6 mV |
+| M2's overdrive at the trough | at least 50 mV | 93.7 mV (ss_cold) | 151.6 mV |
+| Steepest IM3 slope, compensator off | at most 3.05 | 3.032 (ff_hot) | 3.022 |
+| Product split, compensator off | at most 2 dB | 2.40 dB (ff_cold), missed | 1.61 dB |
+| Gain lost to the compensator | at most 1.5 dB | 0.41 dB (ss_cold) | 0.35 dB |
+| Least S11 and greatest S21 | 2.25 to 2.45 GHz at tt | | 2.34 and 2.27 GHz |
+
+The same benches at the six crossings of the supply, temperature and passive ranges are in
+doc/crossings.md. Every row holds there.
 
 ![S-parameters at tt](img/s_parameters.png)
 
@@ -50,18 +65,25 @@ S21 and S11 at tt with the chosen code, from the Touchstone file of the sparam b
 ![Two-tone spectrum at tt](img/two_tone_spectrum.png)
 
 V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from the iip3 bench at tt
-in the same run. The products at 2.2 and 2.5 GHz fall by about 8 and 15 dB.
+in the same run. The products at 2.2 and 2.5 GHz fall by 10.6 and 12.8 dB.
 
 ## Trim
 
-The compensator current follows I_nom (0.75 + code/14) in steps of 7.1 %, from 1.10 mA at code 0 to
-1.73 mA at code 7 at tt (`signoff sim signoff/lna.toml trim_currents --corner tt`). The trim search
-runs the two-tone bench at tt for every code and keeps the codes whose IM3 slopes lie within 2.7 to
-3.3 for both products. Among those it takes the highest IIP3.
+The compensator current follows I_nom (0.75 + code/14). At tt the supply current rises by 69 uA a
+code, from 15.22 mA at code 0 to 15.71 mA at code 7, and M2 carries 420 to 658 uA
+(`signoff sim signoff/lna.toml trim_currents --corner tt --schematic`). The trim search runs the
+two-tone bench at tt on the extracted core for every code, keeps the codes whose IM3 slopes lie
+within 2.7 to 3.3 for both products and whose IM3 phase turns by less than 30 degrees between the two
+powers, and takes the highest IIP3 among them.
+
+Mismatch moves the compensator current by 1.70 % (one sigma of 30 samples at tt, extracted core), and
+one code step is 3.8 % of it, so three sigma is 1.3 code steps. The trim must keep two codes on either
+side of the chosen one, and code 2 leaves codes 0 to 4. The figures of IIP3 over those samples wait
+for the model.
 
 ![IIP3 against trim code](img/trim_iip3.png)
 
-IIP3 against code at tt, from doc/trim_search.csv (`make trim`).
+IIP3 against code at tt on the extracted core, from doc/trim_search.csv (`make trim`).
 
 ## Layout
 
@@ -104,8 +126,7 @@ of up to 8 um a side from drain2 to VSS. DRC and LVS pass with RD at 60 and 76 u
 
 ## Not yet covered
 
-signoff/lna.toml does not simulate the extracted core yet, so the electrical figures above are still
-those of the schematic with estimated wire loads. The Verilog-A model and its map of IIP3 over the
-supply and temperature grid are not built, so the model rows and the mismatch carried to IIP3 are
-missing. The plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the files of
-the last `make test`.
+The Verilog-A model and its map of IIP3 over the supply and temperature grid are not built, so the
+model rows and the mismatch carried to IIP3 are missing. The IIP3 rise at tt and the product split at
+ff_cold and ff_hot miss their limits (signoff/pending). The plots are drawn by
+scripts/plot_datasheet.py (`make datasheet`) from the files of the last `make test`.
