@@ -81,7 +81,8 @@ layout-image: build/layout/lna_core.gds
 TABLE := build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
 run: netlists layout $(VENV)/done
 	@rm -f $(TABLE)
-	-signoff sim signoff/lna.toml $(BENCHES) --corner tt
+	@echo signoff sim signoff/lna.toml $(BENCHES) --corner tt
+	@signoff sim signoff/lna.toml $(BENCHES) --corner tt || true
 	@test -f $(TABLE) || { echo "error: signoff sim wrote no table"; exit 1; }
 	@cat $(TABLE)
 	@! grep -q 'not measured' $(TABLE) || { echo "error: a bench gave no figure (see the table)"; exit 1; }

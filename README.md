@@ -99,7 +99,7 @@ make test     # runs the Python tests, then signoff run on each configuration in
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | the netlists, the layout, and every bench at tt on the extracted core, with the results table | about 10 minutes |
+| `make` | the netlists, the layout, and every bench at tt on the extracted core, with the results table | 7 minutes |
 | `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | 14 minutes |
 | `make layout` | draws lna_core in Magic into build/layout/lna_core.gds | seconds |
 | `make layout-image` | redraws doc/img/lna_core_layout.png from that GDS | seconds |
