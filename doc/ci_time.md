@@ -21,5 +21,5 @@ point per corner and 30 operating points for mismatch. The trim search (`make tr
 and the crossings (`make crossings`, 42 transients) are not part of CI.
 
 `signoff run signoff/lna.toml` took 14 minutes in `make test` (826 s for its rows). The whole of
-`.ci/run` in a fresh clone with an empty HOME took CI_TIME on 8 cores (venv and package install, 109
+`.ci/run` in a fresh clone with an empty HOME took 11 min 23 s on 8 cores (venv and package install, 109
 tests, `signoff run` on both configurations with their faults), inside the 30-minute aim.

@@ -324,3 +324,8 @@ on also costs 0.35 dB of gain, so the rise in IIP3 is near (11.7 - 0.35)/2 = 5.7
 5.86 dB measured. A lower tank Q did not narrow the spread on the schematic (see the note on the
 injection phase). With the notes on the first cut, the gate bias and the tracking over the corners,
 this is the fourth recorded attempt at the rise.
+
+The buffer's own IM3 is part of the own products, so RGATE was also run at both sides of its 306 ohm
+(the same bench on the extracted core, RD 54 um and CC2 9.3 um, code 2). At 204 ohm the rise was
+4.62 dB, with the split at tt 2.12 dB, and at 408 ohm it was 4.19 dB, with the split 1.24 dB and IIP3
+off +6.02 dBm. RGATE stays at 306 ohm.
