@@ -255,6 +255,16 @@ proc drop {net x y} {
     tie $net $x
 }
 
+# Run a row's VSS rail out to the ring, with a substrate tap along it
+proc rowrail {first last y} {
+    tap psc [expr {[get $first x1] + 0.1}] [expr {$y - 0.18}] [expr {[get $last x2] - 0.1}] [expr {$y + 0.18}]
+    rect metal2 [get $first x1] [expr {$y - 0.3}] 199.0 [expr {$y + 0.3}]
+    via via2 198.5 $y 0.6 0.6
+    for {set x [expr {[get $first x1] + 1.0}]} {$x < [get $last x2] - 1.0} {set x [expr {$x + 1.5}]} {
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+}
+
 # Draw the supply rings, VSS outside and VDD inside, Metal4 across and Metal3 up the sides
 foreach {a b} {0.5 2.5 3.5 5.5} {
     set c [expr {200.0 - $b}]
@@ -879,12 +889,7 @@ mos MFLATDIODE $n [expr {[get MB3R x2] + 1.5}] $yflat
 
 # Tap the feed row into a VSS rail out to the ring
 set yrail [expr {$yf - 1.8}]
-tap psc [expr {[get MREPLICABUF x1] + 0.1}] [expr {$yrail - 0.18}] [expr {[get MENABLE x2] - 0.1}] [expr {$yrail + 0.18}]
-rect metal2 [get MREPLICABUF x1] [expr {$yrail - 0.3}] 199.0 [expr {$yrail + 0.3}]
-via via2 198.5 $yrail 0.6 0.6
-for {set x [expr {[get MREPLICABUF x1] + 1.0}]} {$x < [get MENABLE x2] - 1.0} {set x [expr {$x + 1.5}]} {
-    rect via1 [expr {$x - 0.1}] [expr {$yrail - 0.15}] [expr {$x + 0.1}] [expr {$yrail + 0.15}]
-}
+rowrail MREPLICABUF MENABLE $yrail
 foreach name {MREPLICABUF MFEED MREF MENABLE} {
     lassign [strap $name 1 low] y1 y2
     set x [strip $name [last $name 1]]
@@ -993,12 +998,7 @@ drop VB1 $x [lift $x [strap MSOURCEB1 0 high]]
 
 # Tap the flat reference row into a VSS rail out to the ring, below its gate pins
 set yflatrail [expr {$yflat - 1.8}]
-tap psc [expr {[get MFLATFOLLOWER x1] + 0.1}] [expr {$yflatrail - 0.18}] [expr {[get MFLATDIODE x2] - 0.1}] [expr {$yflatrail + 0.18}]
-rect metal2 [get MFLATFOLLOWER x1] [expr {$yflatrail - 0.3}] 199.0 [expr {$yflatrail + 0.3}]
-via via2 198.5 $yflatrail 0.6 0.6
-for {set x [expr {[get MFLATFOLLOWER x1] + 1.0}]} {$x < [get MFLATDIODE x2] - 1.0} {set x [expr {$x + 1.5}]} {
-    rect via1 [expr {$x - 0.1}] [expr {$yflatrail - 0.15}] [expr {$x + 0.1}] [expr {$yflatrail + 0.15}]
-}
+rowrail MFLATFOLLOWER MFLATDIODE $yflatrail
 foreach name {MB3R MFLATDIODE} {
     diode $name
     lassign [strap $name 1 low] y1 y2
