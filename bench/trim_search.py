@@ -9,7 +9,7 @@ from pathlib import Path
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "python"))
 
-from lna_measure import MeasurementError
+from lna_measure import MeasurementError, netlist_source
 from lna_measure.iip3 import POWERS_DBM, file_phasors, im3_phase_shift_deg, state_result
 
 SLOPE_WINDOW = (2.7, 3.3)
@@ -73,9 +73,8 @@ chosen = max(candidates, key=lambda row: row[1])[0]
 
 # Write the table and the chosen code
 corner = os.environ["SIGNOFF_CORNER"]
-netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-source = "the extracted core" if "extracted by" in netlist else "the schematic"
-lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from {source}",
+source = netlist_source(os.environ["SIGNOFF_NETLIST"])
+lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from the {source}",
          "code,iip3_dbm,slope_lower,slope_upper,phase_turn_deg,accepted"]
 lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{turn:.1f},{'yes' if accepted else 'no'}"
           for code, iip3, lower, upper, turn, accepted in rows]

@@ -15,6 +15,7 @@ import skrf
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "python"))
 
+from lna_measure import netlist_source
 from lna_measure.iip3 import read_wrdata, SAMPLES, STEP_S, WINDOW_START_S
 
 runs = root / "build" / "signoff" / "lna" / "spec"
@@ -23,8 +24,7 @@ images.mkdir(exist_ok=True)
 code = int(re.search(r"(?m)^\.param\s+trim_code\s*=\s*(\d)", (root / "netlist" / "trim_code.spice").read_text())[1])
 
 # Name the netlist that the run simulated
-cells = (runs / "iip3" / "tt" / "cells.spice").read_text(errors="replace")
-source = "extracted core" if "extracted by" in cells else "schematic"
+source = netlist_source(runs / "iip3" / "tt" / "cells.spice")
 
 
 def save(figure, name):

@@ -16,6 +16,13 @@ class MeasurementError(Exception):
     """An input that cannot be measured, or a figure that fails its check."""
 
 
+def netlist_source(path):
+    """Name what a run's cell netlist holds: "extracted core" or "schematic"."""
+    # signoff heads each extracted cell with "extracted by Magic"
+    text = open(path, errors="replace").read()
+    return "extracted core" if "extracted by" in text else "schematic"
+
+
 def format_figures(figures):
     # Refuse figures that no limit can be compared with
     for name, value in figures.items():
