@@ -79,10 +79,11 @@ layout-image: build/layout/lna_core.gds
 # Run every bench at typical and print the table
 # A missed row is a result, not a broken build, so only a bench that gave no figure stops make.
 TABLE := build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+RUN := signoff sim signoff/lna.toml $(BENCHES) --corner tt
 run: netlists layout $(VENV)/done
 	@rm -f $(TABLE)
-	@echo signoff sim signoff/lna.toml $(BENCHES) --corner tt
-	@signoff sim signoff/lna.toml $(BENCHES) --corner tt || true
+	@echo $(RUN)
+	@$(RUN) || true
 	@test -f $(TABLE) || { echo "error: signoff sim wrote no table"; exit 1; }
 	@cat $(TABLE)
 	@! grep -q 'not measured' $(TABLE) || { echo "error: a bench gave no figure (see the table)"; exit 1; }
