@@ -101,6 +101,10 @@ and that drift is part of why the cancellation moves over the corners.
   the netlist part keeps the whole waveform. The drawn core renumbers its devices, so the headroom
   bench reads unloaded twins of the signal-path devices (bench/probes.spice), driven by the real
   devices' terminal voltages.
+- Those twins take the flat net names of the extracted core (xtop.xcore.xcomp_drain2), so with
+  `--schematic` they float and the headroom bench stops at its operating point. The first run of the
+  crossings, on the schematic, gave no headroom figure for that reason, and bench/crossings.toml now
+  simulates the extracted core as signoff/lna.toml does.
 
 ## Layout of the core
 
