@@ -12,12 +12,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 LEAVES := lna_amp lna_comp lna_bias lna_buf
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := iip3 sparam noise power stab mismatch headroom
+BENCHES := iip3 sparam noise power stab mismatch headroom model model_grid
+MODEL := build/model/lna.osdi
 CROSSING_BENCHES := iip3 sparam noise power stab headroom
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all help netlists layout layout-image run test pytest signoff trim crossings datasheet clean kit
+.PHONY: all help netlists layout layout-image model run test pytest signoff trim crossings datasheet clean kit
 
 all: run
 
@@ -25,6 +26,7 @@ help:
 	@echo "make           build the netlists and the layout and run every bench at tt on the extracted core"
 	@echo "make netlists  netlist the xschem leaves into build/spice"
 	@echo "make layout    draw lna_core in Magic into build/layout/lna_core.gds (seconds)"
+	@echo "make model     compile the Verilog-A model into build/model/lna.osdi with OpenVAF"
 	@echo "make layout-image  redraw doc/img/lna_core_layout.png from that GDS (seconds)"
 	@echo "make test      run the Python tests, then signoff run on each configuration (about 14 minutes)"
 	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (TRIM_WORKERS=2 by default)"
@@ -72,6 +74,13 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py | kit
 
 layout: build/layout/lna_core.gds
 
+# Compile the model's power-series device
+$(MODEL): model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: $(MODEL)
+
 layout-image: build/layout/lna_core.gds
 	@mkdir -p doc/img
 	klayout -b -r scripts/plot_layout.py -rd gds=$< -rd layers=$(LAYERS) -rd png=doc/img/lna_core_layout.png
@@ -80,7 +89,7 @@ layout-image: build/layout/lna_core.gds
 # A missed row is a result, not a broken build, so only a bench that gave no figure stops make.
 TABLE := build/signoff/lna.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
 RUN := signoff sim signoff/lna.toml $(BENCHES) --corner tt
-run: netlists layout $(VENV)/done
+run: netlists layout model $(VENV)/done
 	@rm -f $(TABLE)
 	@echo $(RUN)
 	@$(RUN) || true
@@ -92,7 +101,7 @@ run: netlists layout $(VENV)/done
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists layout $(VENV)/done
+signoff: netlists layout model $(VENV)/done
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
