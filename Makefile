@@ -18,7 +18,7 @@ CROSSING_BENCHES := iip3 sparam noise power stab headroom
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all help netlists layout layout-image model run test pytest signoff trim crossings datasheet clean kit
+.PHONY: all help netlists layout layout-image model run test pytest signoff trim crossings map mismatch-iip3 sweep datasheet clean kit
 
 all: run
 
@@ -30,6 +30,9 @@ help:
 	@echo "make layout-image  redraw doc/img/lna_core_layout.png from that GDS (seconds)"
 	@echo "make test      run the Python tests, then signoff run on each configuration (about 14 minutes)"
 	@echo "make trim      sweep the 8 trim codes at tt and rewrite netlist/trim_code.spice (TRIM_WORKERS=2 by default)"
+	@echo "make map       map model IIP3 against the 8 codes over the grid at the five corners into doc/iip3_map.csv"
+	@echo "make mismatch-iip3  carry the 30 mismatch samples to model IIP3 at every code into doc/mismatch_iip3.csv"
+	@echo "make sweep     sweep the model's tones and IM3 from -40 to -10 dBm at tt into doc/iip3_sweep.csv"
 	@echo "make crossings run the benches at the six crossings of the ranges on the extracted core"
 	@echo "make datasheet redraw the plots in doc/img from the last make test (seconds)"
 	@echo "make clean     remove build/ and the virtual environment"
@@ -116,6 +119,21 @@ trim: netlists layout $(VENV)/done
 crossings: netlists layout $(VENV)/done
 	@mkdir -p build
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) -j 2 | tee build/crossings.log
+
+# Records on the model, too long for CI, committed with their generator
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RECORD_JOBS ?= 5
+map: netlists layout model $(VENV)/done
+	signoff sim signoff/lna.toml model_map --corner $(CORNERS) -j $(RECORD_JOBS) --out build/records/map || true
+	$(PYTHON) scripts/collect_records.py map build/records/map
+
+mismatch-iip3: netlists layout model $(VENV)/done
+	signoff sim signoff/lna.toml model_mismatch --corner tt --samples 30 -j 8 --out build/records/mismatch || true
+	$(PYTHON) scripts/collect_records.py mismatch build/records/mismatch
+
+sweep: netlists layout model $(VENV)/done
+	signoff sim signoff/lna.toml model_sweep --corner tt --out build/records/sweep || true
+	$(PYTHON) scripts/collect_records.py sweep build/records/sweep
 
 # Redraw the datasheet plots from the last sign-off run
 datasheet: $(VENV)/done

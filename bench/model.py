@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
@@ -28,25 +29,39 @@ def start_transistors():
 
 
 def measure():
-    code = model.trim_code()
     run, process = start_transistors()
+    try:
+        return compare(run, process)
+    finally:
+        # End the transistor run when the model's side failed first
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
+def compare(run, process):
+    code = model.trim_code()
+    started = time.monotonic()
     model.log(f"model: transistor two-tone runs started in {run}")
 
     # Fit, check and run the model in each state
     gains = []
     runs = {}
     for state in (model.State(code, 1), model.State(code, 0)):
+        state_started = time.monotonic()
         fit_folder = folder / state.tag
         cells_path, voltage, phasor, nodes = model.fit_state(fit_folder, header, netlist, CELLS, state)
         gains.append(model.check_gain(fit_folder, cells_path, state, voltage, phasor, nodes))
         model.log(f"model: {state.tag}: two-tone runs")
         model.two_tone(fit_folder, fit_folder / "header.spice", cells_path, state, voltage, floor=bool(state.en))
         runs[state.en] = fit_folder
+        model.log(f"model: {state.tag}: fit, check and two-tone runs took {time.monotonic() - state_started:.1f} s")
     predicted = model.model_iip3(runs[1], runs[0])
 
     # Compare with the transistors
     if process.wait():
         raise MeasurementError(f"ngspice failed on the transistors; see {run / 'iip3.log'}")
+    model.log(f"model: the transistors' five two-tone runs took {time.monotonic() - started:.1f} s")
     measured = iip3.measure_folder(run)
     errors = model.iip3_error(predicted, measured)
     model.log(f"model: IIP3 on {predicted['iip3_dbm']:.2f} dBm against {measured['iip3_dbm']:.2f}, "

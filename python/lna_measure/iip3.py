@@ -175,11 +175,12 @@ def state_result(amplitudes_by_power):
         product_split_db=float(np.abs(products[:, 0] - products[:, 1]).max()))
 
 
-def figures(on, off, floor):
-    """Return the bench figures from per-power amplitudes of both states and the one-tone floor."""
-    states = {"compensator on": state_result(on), "compensator off": state_result(off)}
+def check_rules(states, floor):
+    """Hold each state's IM3 slopes to the window and its IM3 at the lower power above the floor.
 
-    # Hold every slope to the window
+    states maps a name to its StateResult; floor holds the one-tone bin amplitudes. Returns the state
+    with the least floor margin and that margin (dB).
+    """
     low, high = SLOPE_RANGE
     for name, result in states.items():
         slopes = (result.slope, *result.product_slopes)
@@ -196,6 +197,13 @@ def figures(on, off, floor):
         raise MeasurementError(
             f"{name}: IM3 is only {margins[name]:.1f} dB above the numerical floor, "
             f"less than {FLOOR_MARGIN_MIN_DB:g} dB")
+    return name, margins[name]
+
+
+def figures(on, off, floor):
+    """Return the bench figures from per-power amplitudes of both states and the one-tone floor."""
+    states = {"compensator on": state_result(on), "compensator off": state_result(off)}
+    _, margin = check_rules(states, floor)
 
     result_on, result_off = states.values()
     return {
@@ -207,7 +215,7 @@ def figures(on, off, floor):
         "slope_off_max": max(result_off.slope, *result_off.product_slopes),
         "im3_split_off_db": result_off.product_split_db,
         "gain_loss_db": result_off.fundamental_lowest_power_db - result_on.fundamental_lowest_power_db,
-        "floor_margin_db": margins[name],
+        "floor_margin_db": margin,
     }
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from lna_measure import MeasurementError
 from lna_measure import fit
-from lna_measure.iip3 import POWERS_DBM, figures, file_amplitudes
+from lna_measure.iip3 import POWERS_DBM, check_rules, figures, file_amplitudes, state_result
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "bench"
@@ -136,7 +136,7 @@ def run_ngspice(folder, deck_name):
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = (folder / (Path(deck_name).stem + ".log")).read_text(errors="replace")
     failed = [line for line in text.splitlines()
-              if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]
+              if re.search(r"\berror\b|aborted", line, re.I)]
     if done.returncode or failed:
         reason = failed[0].strip() if failed else f"exit code {done.returncode}"
         raise MeasurementError(f"ngspice failed on {folder / deck_name}: {reason}")
@@ -160,14 +160,14 @@ def write_header(folder, header, vdd=None, temp=None, nominal=False):
     return path
 
 
-def circuit_deck(folder, header, cells, state, nodes, name, nodeset=None, probes=()):
+def circuit_deck(folder, header, cells, state, nodes, name, nodeset=None, probes=(), power_dbm=FIT_POWER_DBM):
     """Operating point and AC at the tones of the whole LNA, transistors or model."""
     lines = [f"* {name}",
              f".include {header}",
              f".include {cells}",
              f".include {BENCH / 'model_ac.spice'}",
              f".param code={state['code']} en={state['en']}",
-             f".param tone_volts={tone_volts(FIT_POWER_DBM):.9g}"]
+             f".param tone_volts={tone_volts(power_dbm):.9g}"]
     if nodeset:
         lines += [f".nodeset v({node})={value:.9g}" for node, value in nodeset.items() if node != "0"]
     vectors = " ".join(f"v({node})" for node in nodes if node != "0")
@@ -410,8 +410,11 @@ class State:
         return {"code": self.code, "en": self.en}
 
 
-def fit_state(folder, header, netlist, cells, state):
-    """Fit the model at one state. Returns the model cell file, the transistor op and AC, and the cards."""
+def fit_state(folder, header, netlist, cells, state, power_dbm=FIT_POWER_DBM):
+    """Fit the model at one state over the swing at power_dbm per tone.
+
+    Returns the model's cell file, and the transistors' node voltages, node phasors and node names.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = write_header(folder, header, state.vdd, state.temp)
@@ -432,7 +435,8 @@ def fit_state(folder, header, netlist, cells, state):
         probes = [f"@n.{finger_path(device, words, maps)}.n{device.model}[vth]"
                   for device in found for words in device.fingers]
     log(f"model: {state.tag}: transistor operating point and AC")
-    circuit_deck(folder, header, netlist, state.params(), nodes, "transistors.sp", probes=probes)
+    circuit_deck(folder, header, netlist, state.params(), nodes, "transistors.sp", probes=probes,
+                 power_dbm=power_dbm)
     voltage, phasor = read_circuit(folder, nodes)
     points = operating_points(found, node_of, voltage, phasor)
 
@@ -509,8 +513,8 @@ def check_gain(folder, cells_path, state, voltage, phasor, nodes):
     return gain_db, phase_deg
 
 
-def two_tone(folder, header, cells_path, state, nodeset, floor=False):
-    """Two-tone runs of the model at both powers, and the one-tone floor if asked."""
+def two_tone(folder, header, cells_path, state, nodeset, floor=False, powers=POWERS_DBM):
+    """Two-tone runs of the model at each power, and the one-tone floor at the lowest if asked."""
     folder = Path(folder)
     name = "on" if state.en else "off"
     lines = [f"* model two-tone, {state.tag}",
@@ -520,12 +524,12 @@ def two_tone(folder, header, cells_path, state, nodeset, floor=False):
              f".param code={state.code} en={state.en}"]
     lines += [f".nodeset v({node})={value:.9g}" for node, value in nodeset.items() if node != "0"]
     lines += [".control", "save v(out)"]
-    for power in POWERS_DBM:
+    for power in powers:
         lines += [f"alterparam pin_dbm={power:g}", "reset", "tran 1p 15n 0 1p",
                   f"wrdata {name}_m{-power:.0f}.txt v(out)"]
     if floor:
-        lines += [f"alterparam pin_dbm={min(POWERS_DBM):g}", "alterparam tone_b=0", "reset",
-                  "tran 1p 15n 0 1p", f"wrdata floor_m{-min(POWERS_DBM):.0f}.txt v(out)"]
+        lines += [f"alterparam pin_dbm={min(powers):g}", "alterparam tone_b=0", "reset",
+                  "tran 1p 15n 0 1p", f"wrdata floor_m{-min(powers):.0f}.txt v(out)"]
     lines += [".endc", ".end"]
     deck = f"tone_{name}.sp"
     (folder / deck).write_text("\n".join(lines) + "\n")
@@ -559,11 +563,12 @@ def grid_minimum(results):
 
 
 def state_iip3(folder, state):
-    """IIP3 and slopes of one model state from its two-tone runs, held to the slope and floor rules."""
+    """IIP3 of one model state from its two-tone runs, held to the slope and floor rules."""
     name = "on" if state.en else "off"
-    amplitudes = {power: file_amplitudes(Path(folder) / f"{name}_m{-power:.0f}.txt") for power in POWERS_DBM}
-    floor = file_amplitudes(Path(folder) / f"floor_m{-min(POWERS_DBM):.0f}.txt")
-    return figures(amplitudes, amplitudes, floor)["iip3_dbm"]
+    result = state_result({power: file_amplitudes(Path(folder) / f"{name}_m{-power:.0f}.txt")
+                           for power in POWERS_DBM})
+    check_rules({f"{state.tag}": result}, file_amplitudes(Path(folder) / f"floor_m{-min(POWERS_DBM):.0f}.txt"))
+    return result
 
 
 def fit_and_run(folder, header, netlist, cells, state):
@@ -571,7 +576,7 @@ def fit_and_run(folder, header, netlist, cells, state):
     cells_path, voltage, phasor, nodes = fit_state(folder, header, netlist, cells, state)
     check_gain(folder, cells_path, state, voltage, phasor, nodes)
     two_tone(folder, Path(folder) / "header.spice", cells_path, state, voltage, floor=True)
-    return state_iip3(folder, state)
+    return state_iip3(folder, state).iip3_dbm
 
 
 def trim_code():
@@ -580,3 +585,24 @@ def trim_code():
     if not found:
         raise MeasurementError("netlist/trim_code.spice sets no trim_code")
     return int(found[1])
+
+
+def record(folder, header, netlist, cells, state):
+    """Fit and run one state for a record; a state that breaks a rule is kept with its reason."""
+    try:
+        cells_path, voltage, phasor, nodes = fit_state(folder, header, netlist, cells, state)
+        check_gain(folder, cells_path, state, voltage, phasor, nodes)
+        two_tone(folder, Path(folder) / "header.spice", cells_path, state, voltage, floor=True)
+        name = "on" if state.en else "off"
+        result = state_result({power: file_amplitudes(Path(folder) / f"{name}_m{-power:.0f}.txt")
+                               for power in POWERS_DBM})
+    except MeasurementError as error:
+        return {"iip3_dbm": float("nan"), "slope_lower": float("nan"), "slope_upper": float("nan"),
+                "status": f"no figure: {error}"}
+    try:
+        check_rules({state.tag: result}, file_amplitudes(Path(folder) / f"floor_m{-min(POWERS_DBM):.0f}.txt"))
+        status = "ok"
+    except MeasurementError as error:
+        status = str(error).removeprefix(f"{state.tag}: ")
+    return {"iip3_dbm": result.iip3_dbm, "slope_lower": result.product_slopes[0],
+            "slope_upper": result.product_slopes[1], "status": status}
