@@ -138,9 +138,6 @@ def test_sweep_with_too_few_points_fails():
         fit.fit_series(offsets, current, HALF_WIDTHS)
 
 
-@pytest.mark.xfail(strict=True, reason="fit_series checks only the number of sweep points, not that the "
-                   "points fix every term, so a sweep cut after four of its seven bulk steps leaves the "
-                   "basis rank-deficient and returns wrong coefficients without an error")
 def test_sweep_cut_short_in_bulk_fails():
     offsets = bench_grid()[:4 * fit.GRID.size ** 2]
     current = series_current(CASE["coefficients"], offsets)
@@ -203,7 +200,8 @@ def test_table_column_names_ignore_case():
     ("wrdata_garbled.txt", SWEEP_COLUMNS, 9, "line 6: expected numbers, found "),
     ("wrdata_short.txt", SWEEP_COLUMNS, 9, "6 rows where 9 were expected"),
     ("wrdata_cut.txt", SWEEP_COLUMNS, 9, "line 9: 2 numbers for 5 columns"),
-], ids=["missing file", "missing column", "garbled line", "short file", "cut row"])
+    ("wrdata_nan.txt", SWEEP_COLUMNS, 9, "line 4: a number is not finite"),
+], ids=["missing file", "missing column", "garbled line", "short file", "cut row", "nan"])
 def test_bad_table_fails(name, columns, rows, reason):
     with pytest.raises(MeasurementError, match=reason) as error:
         fit.read_table(CASES / name, columns, rows=rows)

@@ -68,6 +68,14 @@ def fit_series(offsets, current, half_widths, order=ORDER, active=(True, True, T
         raise MeasurementError(
             f"{offsets.shape[0]} sweep points are too few for {len(terms)} terms (truncated sweep?)")
 
+    # Refuse a sweep whose points cannot fix every term, such as one cut short in a variable
+    scaled = offsets / half_widths
+    for column, used in enumerate(active):
+        levels = np.unique(np.round(scaled[:, column], 6)).size
+        if used and levels <= order:
+            raise MeasurementError(
+                f"the sweep holds {levels} levels of {VARIABLES[column]}, too few for order {order} (truncated sweep?)")
+
     # Take the constant from the operating point
     centre = np.flatnonzero(np.all(np.abs(offsets) <= 1e-9 * half_widths, axis=1))
     if centre.size == 0:
@@ -75,7 +83,6 @@ def fit_series(offsets, current, half_widths, order=ORDER, active=(True, True, T
     constant = float(current[centre[0]])
 
     # Solve on the box scaled to one, then undo the scaling
-    scaled = offsets / half_widths
     basis = np.column_stack([np.prod(scaled ** np.array(powers), axis=1) for powers in terms])
     solution, *_ = np.linalg.lstsq(basis, current - constant, rcond=None)
     residual = float(np.abs(basis @ solution - (current - constant)).max())
@@ -99,6 +106,8 @@ def capacitances(admittance, frequency_hz):
     admittance = np.asarray(admittance, dtype=complex)
     if admittance.shape != (3, 3) or not np.isfinite(admittance).all():
         raise MeasurementError(f"need a finite 3 by 3 admittance matrix, got {admittance.shape}")
+    if not frequency_hz > 0:
+        raise MeasurementError(f"the frequency must be positive, got {frequency_hz}")
     matrix = admittance.imag / (2 * np.pi * frequency_hz)
     return {f"c{x}{y}": float(matrix[row, column])
             for row, x in enumerate("gds") for column, y in enumerate("gds")}
@@ -127,7 +136,10 @@ def read_table(path, columns, rows=None):
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise MeasurementError(f"{path}, line {number}: expected numbers, found {' '.join(words)[:60]!r}") from None
+            bad = next(word for word in words if not is_number(word))
+            raise MeasurementError(f"{path}, line {number}: expected numbers, found {bad!r}") from None
+        if not np.isfinite(values).all():
+            raise MeasurementError(f"{path}, line {number}: a number is not finite")
         if len(values) != len(header):
             raise MeasurementError(f"{path}, line {number}: {len(values)} numbers for {len(header)} columns")
         data.append(values)
@@ -136,3 +148,11 @@ def read_table(path, columns, rows=None):
 
     table = np.array(data).reshape(len(data), len(header))
     return {name: table[:, header.index(name.lower())] for name in columns}
+
+
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True

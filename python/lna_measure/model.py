@@ -211,11 +211,13 @@ def read_complex(path, columns, rows):
         raise MeasurementError(f"{path}: a row is not numbers") from None
     if table.shape[1] != len(header):
         raise MeasurementError(f"{path}: {table.shape[1]} numbers for {len(header)} columns")
+    if not np.isfinite(table).all():
+        raise MeasurementError(f"{path}: a number is not finite")
     result = {}
     for name in columns:
-        if name.lower() not in header:
-            raise MeasurementError(f"{path}: no column {name}")
-        index = header.index(name.lower())
+        index = header.index(name.lower()) if name.lower() in header else -1
+        if index < 0 or header[index + 1:index + 2] != [name.lower()]:
+            raise MeasurementError(f"{path}: no column {name} as a pair of real and imaginary columns")
         result[name] = table[:, index] + 1j * table[:, index + 1]
     return result
 
@@ -548,6 +550,9 @@ def iip3_error(predicted, measured):
     """Model less transistor IIP3 with the compensator on and off, and the worse of the two in size."""
     errors = {"iip3_err_on_db": predicted["iip3_dbm"] - measured["iip3_dbm"],
               "iip3_err_off_db": predicted["iip3_off_dbm"] - measured["iip3_off_dbm"]}
+    for name, value in errors.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
     return {"iip3_err_db": max(abs(value) for value in errors.values()), **errors}
 
 
