@@ -3,7 +3,7 @@
 import klayout.lay as lay
 
 # Keep the picture small enough for the repository
-size = 900
+size = 800
 
 # Load the GDS with the kit's layer colours, every level of the hierarchy shown
 print(f"plot_layout: reading {gds}")

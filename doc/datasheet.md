@@ -1,13 +1,25 @@
 # Linearised 2.35 GHz LNA: datasheet
 
-The LNA is a cascode common-source stage with inductive source degeneration, on sg13_lv transistors of
-IHP SG13G2 and one supply. A post-IM3 compensator at its output cancels part of its third-order
-intermodulation, and a 3-bit trim sets the compensator current. You feed it a PTAT reference current,
-an enable and the trim code, and you load OUT with the mixer.
+The LNA is a cascode common-source stage with inductive source degeneration for a 2.3 to 2.4 GHz
+receiver, built from sg13_lv transistors of IHP SG13G2 on one supply. A post-IM3 compensator (M2, M3
+and Rd) samples OUT, makes third-order terms of the opposite sign and returns them to OUT, where they
+cancel part of the amplifier's own IM3 (the technique of "Improving the Linearity of CMOS LNA Using the
+Post IM3 Compensator", sections II and III). A 3-bit trim sets the compensator current and an enable
+pin switches the compensator off. A bias mirror takes your PTAT reference current, and a 50 ohm
+source-follower buffer serves the S-parameter measurements. You connect the three inductors, feed
+IREF, EN and the trim code, and load OUT with the mixer.
 
-The electrical figures on this page come from the extracted lna_core (capacitances only, from the
-drawn layout) with the lna_buf netlist, in the run named beside them. No figure comes from the model
-yet.
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input from a 50 ohm source, DC-blocked inside the core |
+| OUT | output | LNA output, which drives the mixer, the buffer and the compensator |
+| RFOUT | output | buffer output into 50 ohm, for S-parameter measurements only |
+| VDD, VSS | supply | one supply for every block |
+| IREF | input | PTAT reference current, sunk into a diode |
+| EN | input | high turns the compensator on, low turns M2 and M3 off |
+| T2, T1, T0 | input | trim code, T2 the most significant bit |
 
 ## Operating conditions
 
@@ -16,90 +28,170 @@ yet.
 | Supply VDD | 1.08 to 1.32 V, 1.2 V typical |
 | Temperature | -40 to 105 C |
 | Band | 2.3 to 2.4 GHz |
-| Source and buffer load | 50 ohm |
 | OUT load | 200 fF (mixer input) |
-| IREF | 50 uA x (T + 273.15)/300.15, sunk into the IREF diode |
+| RFOUT load | 50 ohm |
+| IREF | 50 uA x (T + 273.15) / 300.15, with T in C |
 | EN, T2..T0 | static CMOS levels, 0 or VDD |
-| Off-core parts | Lg 4.65 nH, Ls 1.1 nH, Ld 3.55 nH, each with a Q of 10 at 2.35 GHz |
+| Off-core parts | Lg 4.65 nH, Ls 1.1 nH and Ld 3.55 nH, each with a Q of 10 at 2.35 GHz |
 
-## Electrical characteristics
+IREF must follow absolute temperature, so it reads about 39 uA at -40 C and 63 uA at 105 C. A PTAT
+current holds M1's gm, and with it the gain, flatter over temperature than a constant one. Every bias
+current comes from IREF, so the core has no self-biased loop and needs no start-up circuit.
 
-Over the five corners of `signoff run signoff/lna.toml` (the run of `make test`): tt at 1.2 V and
-27 C; ss with worst-case passives at 1.08 V and 105 C (ss_hot) or -40 C (ss_cold); ff with best-case
-passives at 1.32 V and 105 C (ff_hot) or -40 C (ff_cold). The trim code is 2, chosen at tt by
-`make trim` on the extracted core.
+With EN high the compensator is on. With EN low, M2's source is opened, the gates of M2 and of M3's sink
+are pulled to VSS and M3's source is held at VDD, so that M3 has no gate drive whatever the swing on
+OUT. The supply current at tt then falls from 15.36 mA (code 2) to 13.75 mA (schematic, from the
+trim_currents run named under Trim).
 
-| Parameter | Specification's limit | Least (corner) | tt | Greatest (corner) | Note |
-|---|---|---|---|---|---|
-| IIP3, compensator on | at least -7 dBm | +4.81 dBm (ss_hot) | +11.26 dBm | | |
-| IIP3, compensator off | | +3.73 dBm (ss_hot) | +5.40 dBm | +6.80 dBm (ff_cold) | |
-| IIP3 rise | at least 6 dB at tt | | 5.86 dB | | under the limit, see doc/failures.md |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.62 dB (ss_cold) | 11.70 dB | | RFIN to RFOUT through the buffer |
-| S11, 2.3 to 2.4 GHz | at most -6 dB | | -21.99 dB | -14.77 dB (ss_cold) | |
-| NF at 2.35 GHz | at most 5 dB | 2.12 dB (ff_cold) | 2.62 dB | 3.44 dB (ss_hot) | at OUT, source at 290 K |
-| Rollett K, 0.1 to 10 GHz | above 1 | 193 (ff_hot) | 212 | | both EN states, every code |
-| b, 0.1 to 10 GHz | above 0 | 0.209 (ff_hot) | 0.262 | | both EN states, every code |
-| Supply power | at most 20 mW at tt | | 18.44 mW | | reference current included |
-| Ring-down, on over off | at most 1.5 | | 0.950 | 0.967 (ff_cold) | codes 0, 2 and 7 |
-| Compensator current, sigma over mean | at most 0.0833 | | 0.0170 | | 30 mismatch samples at tt |
-| M2 threshold, sigma | reported | | 2.06 mV | | 30 mismatch samples at tt |
+The trim scales the current of M2's bias replica as I_nom (0.75 + code/14), and M2 follows it. The sink
+of the follower M3 is not trimmed. You
+set T2..T0 to the code in netlist/trim_code.spice (code 2), which `make trim` chose at tt on the
+extracted core, and the same code must hold over the whole supply and temperature range. The
+testbenches drive EN and T2..T0 through 1 kohm.
 
-The project's own rows, from the same run:
+## Results
 
-| Row | Limit | Worst (corner) | tt |
+Every row is run at the five corners below unless its limit names tt. The extracted lna_core
+(capacitances only) is simulated with the lna_buf schematic, which has no layout. signoff's own table
+therefore calls these runs "on the schematic", and this page gives their source as extracted layout.
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 105 C | worst case |
+| ss_cold | ss | 1.08 V | -40 C | worst case |
+| ff_cold | ff | 1.32 V | -40 C | best case |
+| ff_hot | ff | 1.32 V | 105 C | best case |
+
+`make test` runs `signoff run` on signoff/lna.toml and on signoff/lna_core.toml, and the Run column
+names the configuration. The first fifteen rows are the specification's, and the rest are the
+project's own.
+
+| Row | Limit | Worst (corner) | tt | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| `iip3_typ`, IIP3 at tt, compensator on | at least -7 dBm at tt | +11.26 dBm (tt) | +11.26 dBm | extracted layout | make test (lna.toml) | met |
+| `iip3`, IIP3 at every corner, compensator on | at least -7 dBm | +4.81 dBm (ss_hot) | +11.26 dBm | extracted layout | make test (lna.toml) | met |
+| `iip3_rise`, IIP3 on less off | at least 6 dB at tt | 5.86 dB (tt) | 5.86 dB | extracted layout | make test (lna.toml) | unmet |
+| `iip3_stretch`, IIP3 at tt | at least +3 dBm at tt (stretch) | +11.26 dBm (tt) | +11.26 dBm | extracted layout | make test (lna.toml) | met |
+| `s21`, least S21, 2.3 to 2.4 GHz | at least 10 dB | 10.62 dB (ss_cold) | 11.70 dB | extracted layout | make test (lna.toml) | met |
+| `s11`, greatest S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB (ss_cold) | -21.99 dB | extracted layout | make test (lna.toml) | met |
+| `nf`, NF at 2.35 GHz, source at 290 K | at most 5 dB | 3.44 dB (ss_hot) | 2.62 dB | extracted layout | make test (lna.toml) | met |
+| `rollett_k`, least K, 0.1 to 10 GHz, both EN states, every code | above 1 | 193 (ff_hot) | 212 | extracted layout | make test (lna.toml) | met |
+| `rollett_b`, least b, same sweep | above 0 | 0.209 (ff_hot) | 0.262 | extracted layout | make test (lna.toml) | met |
+| `power`, supply power with IREF | at most 20 mW at tt | 18.44 mW (tt) | 18.44 mW | extracted layout | make test (lna.toml) | met |
+| `stability`, ring-down time constant, on over off, codes 0, 2 and 7 | at most 1.5 | 0.967 (ff_cold) | 0.950 | extracted layout | make test (lna.toml) | met |
+| `trim_cover`, compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0170 (tt) | 0.0170 | extracted layout | make test (lna.toml) | met |
+| `vth_m2`, M2 threshold, sigma, 30 samples | reported | 2.06 mV (tt) | 2.06 mV | extracted layout | make test (lna.toml) | reported |
+| `model_match`, model against transistor IIP3 | within 3 dB | to be filled from the run named | | model | make test (lna.toml) | open |
+| `model_grid`, least model IIP3 over 1.08 to 1.32 V and -40 to 105 C | at least -7 dBm | to be filled from the run named | | model | make test (lna.toml) | open |
+| `headroom`, least Vds less Vdsat over the -24 dBm swing, codes 0 and 7 | at least 50 mV | 55.4 mV (ss_hot) | 196.6 mV | extracted layout | make test (lna.toml) | met |
+| `m2_trough`, M2's overdrive at the trough of the swing | at least 50 mV | 93.7 mV (ss_cold) | 151.6 mV | extracted layout | make test (lna.toml) | met |
+| `slope_off`, steepest IM3 slope, compensator off | at most 3.05 | 3.032 (ff_hot) | 3.022 | extracted layout | make test (lna.toml) | met |
+| `im3_split`, 2.2 against 2.5 GHz product, compensator off | at most 2 dB | 2.40 dB (ff_cold) | 1.61 dB | extracted layout | make test (lna.toml) | unmet |
+| `gain_loss`, gain at OUT lost to the compensator | at most 1.5 dB | 0.41 dB (ss_cold) | 0.35 dB | extracted layout | make test (lna.toml) | met |
+| `s11_centre`, frequency of the least S11 | 2.25 to 2.45 GHz at tt | 2.34 GHz (tt) | 2.34 GHz | extracted layout | make test (lna.toml) | met |
+| `s21_centre`, frequency of the greatest S21 | 2.25 to 2.45 GHz at tt | 2.27 GHz (tt) | 2.27 GHz | extracted layout | make test (lna.toml) | met |
+| `icomp_ratio`, compensator current, code 7 over code 0 | 1.26 to 1.40 | 1.3057 (ss_cold) and 1.3530 (ff_hot) | 1.3277 | extracted layout | make test (lna_core.toml) | met |
+
+The noise figure is taken at OUT with the buffer and the mixer load attached, and S21 is taken at RFOUT
+through the buffer. The power includes the reference current.
+
+Four rows are open, and they stand in signoff/pending, so the last line of the lna.toml run reads
+SIGNOFF OPEN. The lna_core.toml run ends SIGNOFF PASS.
+
+- `iip3_rise` is unmet. Its best figure is 5.86 dB at tt against 6 dB, with code 2 on the extracted
+  core. The injected products lie about 30 degrees apart against the amplifier's own, which caps the
+  rise near 5.7 to 5.9 dB. Four attempts are recorded in doc/failures.md.
+- `im3_split` is unmet at the fast corners. Its best figures are 2.40 dB at ff_cold and 2.18 dB at
+  ff_hot against 2 dB, because the buffer's own IM3 parts the two products there.
+- `model_match` and `model_grid` have no figure yet, since the Verilog-A model and its benches are
+  still open items.
+
+IIP3 by corner, with the compensator on and off at code 2, from the same lna.toml run on the extracted
+layout:
+
+| Corner | IIP3 on | IIP3 off | Steepest IM3 slope on |
 |---|---|---|---|
-| Headroom over the -24 dBm swing, codes 0 and 7 | at least 50 mV | 55.4 mV (ss_hot) | 196.6 mV |
-| M2's overdrive at the trough | at least 50 mV | 93.7 mV (ss_cold) | 151.6 mV |
-| Steepest IM3 slope, compensator off | at most 3.05 | 3.032 (ff_hot) | 3.022 |
-| Product split, compensator off | at most 2 dB | 2.40 dB (ff_cold), missed | 1.61 dB |
-| Gain lost to the compensator | at most 1.5 dB | 0.41 dB (ss_cold) | 0.35 dB |
-| Least S11 and greatest S21 | 2.25 to 2.45 GHz at tt | | 2.34 and 2.27 GHz |
+| tt | +11.26 dBm | +5.40 dBm | 2.99 |
+| ss_hot | +4.81 dBm | +3.73 dBm | 3.03 |
+| ss_cold | +9.69 dBm | +4.96 dBm | 3.17 |
+| ff_cold | +8.94 dBm | +6.80 dBm | 3.13 |
+| ff_hot | +8.55 dBm | +5.84 dBm | 3.03 |
 
-The same benches at the six crossings of the supply, temperature and passive ranges are in
-doc/crossings.md. Every row holds there.
+The same benches at the six crossings of the supply, temperature and passive ranges are given in
+doc/crossings.md, and every row holds there.
 
-![S-parameters at tt](img/s_parameters.png)
+![S-parameters](img/s_parameters.png)
 
-S21 and S11 at tt with the chosen code, from the Touchstone file of the sparam bench in the same run.
+S21 and S11 at code 2 with EN high, tt bold and the other four corners thin. The plot was drawn from
+the Touchstone files of `signoff sim signoff/lna.toml sparam noise` (extracted layout, five corners),
+whose sparam and noise figures equal those of the table to the digits shown.
 
-![Two-tone spectrum at tt](img/two_tone_spectrum.png)
+![Noise figure](img/noise_figure.png)
 
-V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from the iip3 bench at tt
-in the same run. The products at 2.2 and 2.5 GHz fall by 10.6 and 12.8 dB.
+Noise figure at 2.35 GHz at each corner, from the noise runs of the same `signoff sim` (extracted
+layout). The bench computes one frequency, so no curve over the band is given.
+
+![Two-tone spectrum](img/two_tone_spectrum.png)
+
+V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from
+`signoff sim signoff/lna.toml iip3 --corner tt` (extracted layout), whose iip3 figures equal those of
+the table at tt. The products at 2.2 and 2.5 GHz fall by 10.55 and 12.75 dB.
 
 ## Trim
 
-The compensator current follows I_nom (0.75 + code/14). At tt the supply current rises by 69 uA a
-code, from 15.22 mA at code 0 to 15.71 mA at code 7, and M2 carries 420 to 658 uA
-(`signoff sim signoff/lna.toml trim_currents --corner tt --schematic`). The trim search runs the
-two-tone bench at tt on the extracted core for every code, keeps the codes whose IM3 slopes lie
-within 2.7 to 3.3 for both products and whose IM3 phase turns by less than 30 degrees between the two
-powers, and takes the highest IIP3 among them.
+The table gives the currents at tt against code from
+`signoff sim signoff/lna.toml trim_currents --corner tt --schematic` (schematic, since the bench names
+devices). The compensator current is the rise of the supply current over its EN-low value of 13.75 mA.
 
-Mismatch moves the compensator current by 1.70 % (one sigma of 30 samples at tt, extracted core), and
-one code step is 3.8 % of it, so three sigma is 1.3 code steps. The trim must keep two codes on either
-side of the chosen one, and code 2 leaves codes 0 to 4. The figures of IIP3 over those samples wait
-for the model.
+| Code | T2 T1 T0 | Scale, 0.75 + code/14 | M2 (uA) | Supply (mA) | Compensator current (mA) |
+|---|---|---|---|---|---|
+| 0 | 0 0 0 | 0.750 | 420 | 15.22 | 1.47 |
+| 1 | 0 0 1 | 0.821 | 455 | 15.29 | 1.54 |
+| 2 | 0 1 0 | 0.893 | 490 | 15.36 | 1.61 |
+| 3 | 0 1 1 | 0.964 | 524 | 15.43 | 1.68 |
+| 4 | 1 0 0 | 1.036 | 558 | 15.50 | 1.75 |
+| 5 | 1 0 1 | 1.107 | 591 | 15.57 | 1.82 |
+| 6 | 1 1 0 | 1.179 | 625 | 15.64 | 1.89 |
+| 7 | 1 1 1 | 1.250 | 658 | 15.71 | 1.96 |
+
+One code step moves the compensator current by 69 uA, which is 3.8 % of its value at code 5. Mismatch
+moves that current by 1.70 % (one sigma of 30 samples at tt and code 5, extracted layout, make test),
+so three sigma is 5.1 % and takes 1.3 code steps. The trim must therefore reach two codes on either
+side of the chosen one, and code 2 leaves codes 0 to 4.
+
+| Mismatch carried to IIP3, 30 samples at tt | Figure | Source | Run |
+|---|---|---|---|
+| IIP3 at code 2, least, mean and sigma | to be filled from the run named | model | the run that writes doc/mismatch_iip3.csv |
+| Best code of each sample | to be filled from the run named | model | the run that writes doc/mismatch_iip3.csv |
 
 ![IIP3 against trim code](img/trim_iip3.png)
 
-IIP3 against code at tt on the extracted core, from doc/trim_search.csv (`make trim`).
+IIP3 against code at tt, from doc/trim_search.csv (`make trim`, extracted layout). Every code keeps
+both IM3 slopes within 2.7 to 3.3, and code 2 gives the highest IIP3.
+
+## IIP3 over the supply and temperature grid
+
+The model maps IIP3 against code over 1.08, 1.2 and 1.32 V and -40, 27 and 105 C at each process
+corner. The map, the intercept plot and the mismatch histogram are drawn by `make datasheet` into
+doc/img once their tables exist.
+
+| Figure | Value | Source | Run |
+|---|---|---|---|
+| Least IIP3 at code 2 over the grid, each process corner | to be filled from the run named | model | the run that writes doc/iip3_map.csv |
+| IIP3 against code at 1.2 V, one line per temperature (iip3_map.png) | to be filled from the run named | model | the run that writes doc/iip3_map.csv |
+| Intercept plot at tt, compensator on and off (iip3_intercept.png) | to be filled from the run named | model | the run that writes doc/iip3_sweep.csv |
+| Mismatch histogram and best codes (mismatch_iip3.png) | to be filled from the run named | model | the run that writes doc/mismatch_iip3.csv |
 
 ## Layout
 
 ![Layout of lna_core](img/lna_core_layout.png)
 
-The core is drawn by layout/lna_core.tcl in Magic (`make layout`) inside its own VSS and VDD rings. The
-amplifier is on the left, with CIN at the foot, CEX and M1 under M1C in the middle and CCASCODE with
-its divider at the top. The compensator stands in the middle, with CC1, CDIV and CTANK over RL2, CC2
-right of CTANK, and RD alone in a column right of the compensator row. The bias is on the right. Its
-feed row carries the cascodes over their feed devices and RREF at its left end, the two PMOS mirror
-rows stand over it, and the NMOS half of the temperature-flat reference sits over the second row.
-MSOURCEBUF, at the left end of the second row, takes PFLAT on a Metal4 line under the row, past
-MSOURCEFLAT, which stays on PBIAS.
-The trim array is at the lower right, where the 35 trim units sit common-centroid in a 7 by 5 array
-inside a ring of dummies. The figures below come from `signoff run signoff/lna_core.toml`, which
-checks the core on its own at the five corners.
+lna_core is drawn by layout/lna_core.tcl in Magic (`make layout`) inside its own VSS and VDD rings, and
+the picture is drawn by `make layout-image`. The amplifier is on the left, the compensator in the
+middle and the bias on the right. The 35 trim units sit common-centroid in a 7 by 5 array inside a
+ring of dummies at the lower right. The figures below come from the lna_core.toml run of `make test`,
+which checks the core on its own at the five corners.
 
 | Check | Result |
 |---|---|
@@ -110,23 +202,21 @@ checks the core on its own at the five corners.
 | Extracted netlist | 472 devices: 447 MOSFET fingers, 12 resistors and 13 MIM capacitors |
 | Compensator current, code 7 over code 0 | 1.3057 (ss_cold) to 1.3530 (ff_hot), 1.3277 at tt, against 1.26 to 1.40 |
 
-The compensator current in the last row is the rise of the supply current over its value with EN low,
-with OUT fed from its own source, so that M1's current stays out (bench/trim_span.spice). M3's sink
-is not trimmed, so the code moves only M2's share and the ratio sits well under the 35/21 of the
-units. Its bounds lie 3.5 % outside the schematic's spread over the corners on either side, and the
-layout gives the schematic's figures to four places. With the bit-2 group cut off from its switch
-the ratio falls to 1.132 to 1.153, and tests/faults/layout_bit2_drain_via.patch checks that the row
-and LVS both catch that.
+The ratio in the last row is the rise of the supply current over its EN-low value, with OUT fed from
+its own source so that M1's current stays out (bench/trim_span.spice). Because M3's sink is not trimmed,
+the code moves only M2's share and the ratio sits well under the 35/21 of the units. With the bit-2
+group cut off from its switch the ratio falls to 1.132 to 1.153, and the planted fault
+tests/faults/layout_bit2_drain_via.patch is caught by that row and by LVS.
 
-The compensator's passives that are still being tuned can be resized in the size array alone, since
-their wiring follows their sizes: RD up to 100 um as one bar, RL2 up to 40 um, and CC1 and CC2 up to
-11 um a side. The square from x = 92 to 101.2 um and y = 134 to 143.2 um is kept free for a capacitor
-of up to 8 um a side from drain2 to VSS. DRC and LVS pass with RD at 60 and 76 um and CC2 at 10 and
-11 um.
+You can resize the compensator's passives in the layout's size array alone, since their wiring follows
+their sizes: RD up to 100 um as one bar, RL2 up to 40 um, and CC1 and CC2 up to 11 um a side. A square
+from x = 92 to 101.2 um and y = 134 to 143.2 um is kept free for a capacitor of up to 8 um a side from
+drain2 to VSS. DRC and LVS pass with RD at 60 and 76 um and CC2 at 10 and 11 um.
 
-## Not yet covered
+## Plots
 
-The Verilog-A model and its map of IIP3 over the supply and temperature grid are not built, so the
-model rows and the mismatch carried to IIP3 are missing. The IIP3 rise at tt and the product split at
-ff_cold and ff_hot miss their limits (signoff/pending). The plots are drawn by
-scripts/plot_datasheet.py (`make datasheet`) from the files of the last `make test`.
+`make datasheet` redraws every plot in doc/img with scripts/plot_datasheet.py from the run folders of
+the last `make test` and from the tables in doc/. You can point it at another run with
+`--runs FOLDER/spec` and draw only some plots by name (sparameters, noise, spectrum, trim, map,
+intercept, mismatch). A plot whose table is not written yet is skipped with a message, and a table that
+cannot be read stops the script.
