@@ -53,7 +53,7 @@ def compare(run, process):
         cells_path, voltage, phasor, nodes = model.fit_state(fit_folder, header, netlist, CELLS, state)
         gains.append(model.check_gain(fit_folder, cells_path, state, voltage, phasor, nodes))
         model.log(f"model: {state.tag}: two-tone runs")
-        model.two_tone(fit_folder, fit_folder / "header.spice", cells_path, state, voltage, floor=bool(state.en))
+        model.two_tone(fit_folder, model.model_header(fit_folder), cells_path, state, voltage, floor=bool(state.en))
         runs[state.en] = fit_folder
         model.log(f"model: {state.tag}: fit, check and two-tone runs took {time.monotonic() - state_started:.1f} s")
     predicted = model.model_iip3(runs[1], runs[0])

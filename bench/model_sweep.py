@@ -34,7 +34,7 @@ for en, name in ((1, "on"), (0, "off")):
         run = folder / f"{name}_fit_m{-fit_power:.0f}"
         try:
             cells_path, voltage, phasor, nodes = model.fit_state(run, header, netlist, CELLS, state, fit_power)
-            model.two_tone(run, run / "header.spice", cells_path, state, voltage, powers=powers)
+            model.two_tone(run, model.model_header(run), cells_path, state, voltage, powers=powers)
         except MeasurementError as error:
             model.log(f"model_sweep: {name}, fit at {fit_power:g} dBm: {error}")
             rows += [{"state": name, "pin_dbm": power, "status": f"no figure: {error}"} for power in powers]

@@ -16,11 +16,14 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "bench"
 
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd", "rhigh", "rsil")
 TONES_HZ = (2.30e9, 2.35e9, 2.40e9)
 FIT_HZ = 2.35e9
 
 # Box of each fit: the two-tone peak at -24 dBm from the AC run, with room for the products
 SWING_MARGIN = 1.3
+# Below this nominal current a device is off and keeps its fitted current factor
+MISMATCH_CURRENT_FLOOR_A = 1e-9
 FIT_POWER_DBM = max(POWERS_DBM)
 
 # The model's gain at OUT must match the transistors' this closely before IIP3 is compared
@@ -94,6 +97,14 @@ def devices(text, cells):
     if not grouped:
         raise MeasurementError("the cell netlist holds no MOSFET")
     return list(grouped.values())
+
+
+def kit_resistors(text, cells):
+    """The kit resistors of the cells as (cell, instance words)."""
+    subckts = subcircuits(text)
+    return [(cell, line.split()) for cell in cells for line in subckts[cell][1]
+            if len(line.split()) > 4 and line.split()[0][:1].lower() == "x"
+            and line.split()[4].lower() in RESISTORS]
 
 
 def hierarchy():
@@ -177,7 +188,7 @@ def circuit_deck(folder, header, cells, state, nodes, name, nodeset=None, probes
               "op",
               f"wrdata op.txt {vectors}"]
     if probes:
-        lines += [f"wrdata op_vth.txt {' '.join(probes)}"]
+        lines += [f"wrdata op_fingers.txt {' '.join(probes)}"]
     lines += [f"ac lin 3 {TONES_HZ[0]:g} {TONES_HZ[-1]:g}",
               f"wrdata ac.txt {vectors}",
               ".endc", ".end"]
@@ -232,6 +243,7 @@ class Operating:
     half_widths: np.ndarray
     active: tuple
     vth_shift: float = 0.0
+    current_scale: float = 1.0
 
 
 def operating_points(found, node_of, voltage, phasor):
@@ -356,15 +368,20 @@ def fit_devices(folder, found, points):
         # Take the current into each pin against each driven pin
         matrix = np.array([[-admittance[f"i(v{pin}{index}{driven})"][0] for driven in "gds"] for pin in "gds"])
         card = {"vgs0": point.vgs, "vds0": point.vds, "vbs0": point.vbs}
-        card.update(coefficients)
+        card.update({name: value * point.current_scale for name, value in coefficients.items()})
         card.update(fit.capacitances(matrix, FIT_HZ))
         cards[device.name] = card
     log(f"model: fitted {len(found)} devices, worst residual {worst[0]:.2e} of the span ({worst[1]})")
     return cards
 
 
-def model_cells(path, text, found, cards, cells):
-    """Write the cell netlist with each device's fingers replaced by one power-series device."""
+def model_cells(path, text, found, cards, cells, resistor_scale=None):
+    """Write the cell netlist with each device's fingers replaced by one power-series device.
+
+    resistor_scale maps (cell, instance) of a kit resistor to a multiplier of its m, which carries a
+    drawn mismatch into a nominal run.
+    """
+    resistor_scale = resistor_scale or {}
     by_finger = {}
     for device in found:
         for words in device.fingers:
@@ -388,6 +405,11 @@ def model_cells(path, text, found, cards, cells):
                     lines.append(f"n{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
                                  f"fet_{device.name}")
                 continue
+            scale = resistor_scale.get((cell, words[0].lower()))
+            if scale is not None:
+                multiplier = next((float(word[2:]) for word in words if word.lower().startswith("m=")), 1.0)
+                words = [word for word in words if not word.lower().startswith("m=")]
+                line = " ".join(words + [f"m={multiplier * scale:.9g}"])
             lines.append(line)
         lines.append(f".ends {cell}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -426,34 +448,42 @@ def fit_state(folder, header, netlist, cells, state, power_dbm=FIT_POWER_DBM):
     ports = {cell: subcircuits(text)[cell][0] for cell in cells}
     top_ports, maps = hierarchy()
 
+    def node_of_net(cell, net):
+        return node_name(cell, net, ports[cell], top_ports, maps)
+
     def node_of(device, net):
-        return node_name(device.cell, net, ports[device.cell], top_ports, maps)
+        return node_of_net(device.cell, net)
 
-    nodes = sorted({node_of(device, net) for device in found for net in device.nets.values()} | {"out"})
+    resistors = kit_resistors(text, cells)
+    nodes = sorted({node_of(device, net) for device in found for net in device.nets.values()}
+                   | {node_of_net(cell, net.lower()) for cell, words in resistors for net in words[1:4]} | {"out"})
 
-    # Run the transistors, reading each finger's threshold where mismatch is drawn
+    # Run the transistors, reading each finger's threshold and current where mismatch is drawn
     probes = []
     if mismatch:
-        probes = [f"@n.{finger_path(device, words, maps)}.n{device.model}[vth]"
-                  for device in found for words in device.fingers]
+        probes = [probe for quantity in ("vth", "ids")
+                  for group in mismatch_probes(found, maps, quantity) for probe in group]
+        probes += [probe for cell, words in resistors for probe in resistor_probes(cell, words, maps)]
     log(f"model: {state.tag}: transistor operating point and AC")
     circuit_deck(folder, header, netlist, state.params(), nodes, "transistors.sp", probes=probes,
                  power_dbm=power_dbm)
     voltage, phasor = read_circuit(folder, nodes)
     points = operating_points(found, node_of, voltage, phasor)
 
-    # Fit mismatched devices as the nominal device moved by its threshold shift
+    # Fit mismatched devices as the nominal device moved by its threshold shift and scaled by its current factor
     fit_header = header
+    resistor_scale = {}
     if mismatch:
         fit_header = write_header(folder, header, nominal=True)
-        apply_threshold_shift(folder, fit_header, found, points, probes)
+        apply_mismatch(folder, fit_header, found, points, maps)
+        resistor_scale = resistor_mismatch(folder, fit_header, resistors, maps, voltage, node_of_net)
 
     log(f"model: {state.tag}: DC sweep and capacitances of {len(found)} devices")
     sweep_deck(folder, fit_header, found, points)
     capacitance_deck(folder, fit_header, found, points)
     cards = fit_devices(folder, found, points)
     cells_path = folder / "model_cells.spice"
-    model_cells(cells_path, text, found, cards, cells)
+    model_cells(cells_path, text, found, cards, cells, resistor_scale)
     return cells_path, voltage, phasor, nodes
 
 
@@ -462,32 +492,104 @@ def finger_path(device, words, maps):
     return f"xtop.{instance}.{words[0].lower()}"
 
 
-def apply_threshold_shift(folder, header, found, points, probes):
-    """Set each device's threshold shift: mean finger threshold with mismatch less without."""
-    folder = Path(folder)
-    drawn = fit.read_table(folder / "op_vth.txt", probes, rows=1)
-    lines = ["* model fit: nominal thresholds", f".include {header}"]
-    nominal_probes = []
+def finger_op(folder, header, found, points, name, quantity, shifted=False):
+    """Each finger's operating quantity (vth or ids) alone at its device's bias, the gate moved by
+    the device's threshold shift if shifted."""
+    lines = [f"* model fit: {quantity} of each finger at its bias", f".include {header}"]
+    probes = []
     for index, device in enumerate(found):
         point = points[device.name]
-        bias = {"g": point.vgs - point.vbs, "d": point.vds - point.vbs, "s": -point.vbs}
+        gate = point.vgs - (point.vth_shift if shifted else 0.0)
+        bias = {"g": gate - point.vbs, "d": point.vds - point.vbs, "s": -point.vbs}
         for pin in "gds":
             lines.append(f"v{pin}{index} {pin}{index} 0 {bias[pin]:.9g}")
         lines += finger_lines(device, {"d": f"d{index}", "g": f"g{index}", "s": f"s{index}", "b": "0"}, f"{index}_")
-        nominal_probes += [f"@n.x{index}_{words[0][1:].lower()}.n{device.model}[vth]" for words in device.fingers]
+        probes.append([f"@n.x{index}_{words[0][1:].lower()}.n{device.model}[{quantity}]"
+                       for words in device.fingers])
+    flat = [probe for group in probes for probe in group]
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "op",
-              f"wrdata vth_nominal.txt {' '.join(nominal_probes)}", ".endc", ".end"]
-    (folder / "vth_nominal.sp").write_text("\n".join(lines) + "\n")
-    run_ngspice(folder, "vth_nominal.sp")
-    nominal = fit.read_table(folder / "vth_nominal.txt", nominal_probes, rows=1)
+              f"wrdata {name}.txt {' '.join(flat)}", ".endc", ".end"]
+    (Path(folder) / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    run_ngspice(folder, f"{name}.sp")
+    table = fit.read_table(Path(folder) / f"{name}.txt", flat, rows=1)
+    return [[float(table[probe][0]) for probe in group] for group in probes]
 
-    start = 0
-    for device in found:
-        count = len(device.fingers)
-        shift = np.mean([drawn[probe][0] for probe in probes[start:start + count]]
-                        ) - np.mean([nominal[probe][0] for probe in nominal_probes[start:start + count]])
-        points[device.name].vth_shift = float(shift)
-        start += count
+
+def mismatch_probes(found, maps, quantity):
+    """The circuit's finger probes of one operating quantity, grouped by device."""
+    return [[f"@n.{finger_path(device, words, maps)}.n{device.model}[{quantity}]" for words in device.fingers]
+            for device in found]
+
+
+def apply_mismatch(folder, header, found, points, maps):
+    """Carry each device's drawn mismatch into its fit as a threshold shift and a current factor.
+
+    The shift is the mean finger threshold in the circuit less that of the nominal device at the same
+    bias. The current factor is the circuit's current over the nominal device's with its gate moved
+    by the shift, which takes up the mismatch of the current factor that the threshold leaves out.
+    """
+    folder = Path(folder)
+    groups = {quantity: mismatch_probes(found, maps, quantity) for quantity in ("vth", "ids")}
+    flat = [probe for quantity in ("vth", "ids") for group in groups[quantity] for probe in group]
+    drawn = fit.read_table(folder / "op_fingers.txt", flat, rows=1)
+    nominal_vth = finger_op(folder, header, found, points, "vth_nominal", "vth")
+    for device, probes, nominal in zip(found, groups["vth"], nominal_vth):
+        points[device.name].vth_shift = float(np.mean([drawn[probe][0] for probe in probes]) - np.mean(nominal))
+    nominal_ids = finger_op(folder, header, found, points, "ids_nominal", "ids", shifted=True)
+    for device, probes, nominal in zip(found, groups["ids"], nominal_ids):
+        drawn_current = sum(abs(drawn[probe][0]) for probe in probes)
+        nominal_current = sum(abs(value) for value in nominal)
+        # A device that carries no current keeps its fitted scale
+        if nominal_current > MISMATCH_CURRENT_FLOOR_A:
+            points[device.name].current_scale = drawn_current / nominal_current
+
+
+def resistor_probes(cell, words, maps):
+    instance, _ = maps[cell]
+    path = f"n.xtop.{instance}.{words[0].lower()}.nr1"
+    return [f"@{path}[v]", f"@{path}[ibody]"]
+
+
+def resistor_mismatch(folder, header, resistors, maps, voltage, node_of_net):
+    """Multiplier of each kit resistor's m that gives the nominal resistor the circuit's resistance.
+
+    Each resistor is run alone on the nominal models at the circuit's voltages on its pins, and its
+    resistance there (voltage over body current) is held against the circuit's. A resistor that
+    carries no current keeps its nominal value, since its mismatch moves no bias.
+    """
+    folder = Path(folder)
+    circuit_probes = [resistor_probes(cell, words, maps) for cell, words in resistors]
+    flat = [probe for pair in circuit_probes for probe in pair]
+    drawn = fit.read_table(folder / "op_fingers.txt", [probe for probe in flat], rows=1) if flat else {}
+    lines = ["* model fit: each kit resistor alone at its circuit voltages", f".include {header}"]
+    nominal_probes = []
+    for index, (cell, words) in enumerate(resistors):
+        for pin, net in zip("abn", words[1:4]):
+            lines.append(f"v{pin}{index} r{pin}{index} 0 {voltage[node_of_net(cell, net.lower())]:.9g}")
+        lines.append(" ".join([f"xr{index}", f"ra{index}", f"rb{index}", f"rn{index}", *words[4:]]))
+        nominal_probes.append([f"@n.xr{index}.nr1[v]", f"@n.xr{index}.nr1[ibody]"])
+    if not resistors:
+        return {}
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "op",
+              f"wrdata r_nominal.txt {' '.join(probe for pair in nominal_probes for probe in pair)}",
+              ".endc", ".end"]
+    (folder / "r_nominal.sp").write_text("\n".join(lines) + "\n")
+    run_ngspice(folder, "r_nominal.sp")
+    nominal = fit.read_table(folder / "r_nominal.txt", [probe for pair in nominal_probes for probe in pair], rows=1)
+    scale = {}
+    for (cell, words), (v_drawn, i_drawn), (v_nominal, i_nominal) in zip(resistors, circuit_probes, nominal_probes):
+        current, current_nominal = drawn[i_drawn][0], nominal[i_nominal][0]
+        if min(abs(current), abs(current_nominal)) < MISMATCH_CURRENT_FLOOR_A:
+            continue
+        scale[(cell, words[0].lower())] = float((nominal[v_nominal][0] / current_nominal) /
+                                                (drawn[v_drawn][0] / current))
+    return scale
+
+
+def model_header(folder):
+    """The header that the model runs on: the nominal one where the fit carried a drawn mismatch."""
+    nominal = Path(folder) / "header_nominal.spice"
+    return nominal if nominal.is_file() else Path(folder) / "header.spice"
 
 
 def gain_error(model_phasor, transistor_phasor):
@@ -501,7 +603,7 @@ def check_gain(folder, cells_path, state, voltage, phasor, nodes):
     folder = Path(folder)
     model_folder = folder / "model_ac"
     model_folder.mkdir(exist_ok=True)
-    circuit_deck(model_folder, folder / "header.spice", cells_path, state.params(), nodes, "model.sp",
+    circuit_deck(model_folder, model_header(folder), cells_path, state.params(), nodes, "model.sp",
                  nodeset=voltage)
     model_voltage, model_phasor = read_circuit(model_folder, nodes)
     drift = max(abs(model_voltage[node] - voltage[node]) for node in nodes)
@@ -580,7 +682,7 @@ def fit_and_run(folder, header, netlist, cells, state):
     """Fit one state, check its gain, run its two tones and return its IIP3 (dBm)."""
     cells_path, voltage, phasor, nodes = fit_state(folder, header, netlist, cells, state)
     check_gain(folder, cells_path, state, voltage, phasor, nodes)
-    two_tone(folder, Path(folder) / "header.spice", cells_path, state, voltage, floor=True)
+    two_tone(folder, model_header(folder), cells_path, state, voltage, floor=True)
     return state_iip3(folder, state).iip3_dbm
 
 
@@ -597,7 +699,7 @@ def record(folder, header, netlist, cells, state):
     try:
         cells_path, voltage, phasor, nodes = fit_state(folder, header, netlist, cells, state)
         check_gain(folder, cells_path, state, voltage, phasor, nodes)
-        two_tone(folder, Path(folder) / "header.spice", cells_path, state, voltage, floor=True)
+        two_tone(folder, model_header(folder), cells_path, state, voltage, floor=True)
         name = "on" if state.en else "off"
         result = state_result({power: file_amplitudes(Path(folder) / f"{name}_m{-power:.0f}.txt")
                                for power in POWERS_DBM})
