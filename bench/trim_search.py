@@ -1,6 +1,7 @@
 # Trim search over the 8 codes at one corner
 
 import concurrent.futures
+import csv
 import os
 import subprocess
 import sys
@@ -15,7 +16,9 @@ from lna_measure.iip3 import POWERS_DBM, file_phasors, im3_phase_shift_deg, stat
 SLOPE_WINDOW = (2.7, 3.3)
 PHASE_TURN_MAX_DEG = 30.0
 CODES = range(8)
+MAP = root / "doc" / "iip3_map.csv"
 folder = Path(os.environ["SIGNOFF_DIR"])
+corner = os.environ["SIGNOFF_CORNER"]
 
 
 def simulate(code):
@@ -43,15 +46,33 @@ def evaluate(run):
     return state_result({power: abs(value) for power, value in on.items()}), im3_phase_shift_deg(on)
 
 
+def map_misses():
+    """Codes that break the slope rule somewhere on the model's supply and temperature grid here."""
+    if not MAP.is_file():
+        raise SystemExit(f"trim_search: {MAP} is missing; run make map first")
+    with open(MAP, newline="") as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if row["corner"] == corner]
+    if {int(row["code"]) for row in rows} != set(CODES):
+        raise SystemExit(f"trim_search: {MAP} does not map every code at {corner}")
+    return {int(row["code"]) for row in rows if row["status"] != "ok"}
+
+
+# Read the grid before the long runs
+misses = map_misses()
+print(f"trim_search: codes that break the slope rule on the model's grid: {sorted(misses) or 'none'}",
+      file=sys.stderr)
+
 # Run two codes at a time by default, one ngspice thread each, since the machine is shared
 workers = int(os.environ.get("TRIM_WORKERS", "2"))
 print(f"trim_search: simulating {len(CODES)} codes on {workers} workers", file=sys.stderr)
 with concurrent.futures.ThreadPoolExecutor(workers) as pool:
     runs = list(pool.map(simulate, CODES))
 
-# Judge each code by the slope rule and the phase turn, then by IIP3
+# Judge each code by the slope rule, the phase turn and the grid, then by IIP3
 # A turn of the IM3 phase between the two powers means a higher order has taken over near a null,
-# where the code that cancels at one power misses at the other.
+# where the code that cancels at one power misses at the other. A code that meets a product's null
+# somewhere on the grid gives no IIP3 there, though it may be the best at typical.
 rows = []
 for code, run in zip(CODES, runs):
     try:
@@ -60,24 +81,24 @@ for code, run in zip(CODES, runs):
         raise SystemExit(f"trim_search: code {code}: {error}")
     slopes = (result.slope, *result.product_slopes)
     accepted = (all(SLOPE_WINDOW[0] <= slope <= SLOPE_WINDOW[1] for slope in slopes)
-                and turn <= PHASE_TURN_MAX_DEG)
-    rows.append((code, result.iip3_dbm, *result.product_slopes, turn, accepted))
+                and turn <= PHASE_TURN_MAX_DEG and code not in misses)
+    rows.append((code, result.iip3_dbm, *result.product_slopes, turn, code not in misses, accepted))
     print(f"code {code}: IIP3 {result.iip3_dbm:.2f} dBm, slopes {slopes[1]:.2f} {slopes[2]:.2f}, "
-          f"phase turn {turn:.1f} deg, {'accepted' if accepted else 'rejected'}", file=sys.stderr)
+          f"phase turn {turn:.1f} deg, {'clear' if code not in misses else 'not clear'} of the grid's nulls, "
+          f"{'accepted' if accepted else 'rejected'}", file=sys.stderr)
 
 candidates = [row for row in rows if row[-1]]
 if not candidates:
-    raise SystemExit("trim_search: no code keeps both IM3 slopes within 2.7 to 3.3 and its IM3 phase "
-                     f"within {PHASE_TURN_MAX_DEG:g} degrees")
+    raise SystemExit("trim_search: no code keeps both IM3 slopes within 2.7 to 3.3, its IM3 phase "
+                     f"within {PHASE_TURN_MAX_DEG:g} degrees and the slope rule over the model's grid")
 chosen = max(candidates, key=lambda row: row[1])[0]
 
 # Write the table and the chosen code
-corner = os.environ["SIGNOFF_CORNER"]
 source = netlist_source(os.environ["SIGNOFF_NETLIST"])
 lines = [f"# written by bench/trim_search.py (make trim) at {corner}, compensator on, from the {source}",
-         "code,iip3_dbm,slope_lower,slope_upper,phase_turn_deg,accepted"]
-lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{turn:.1f},{'yes' if accepted else 'no'}"
-          for code, iip3, lower, upper, turn, accepted in rows]
+         "code,iip3_dbm,slope_lower,slope_upper,phase_turn_deg,grid_clear,accepted"]
+lines += [f"{code},{iip3:.3f},{lower:.3f},{upper:.3f},{turn:.1f},{'yes' if clear else 'no'},{'yes' if accepted else 'no'}"
+          for code, iip3, lower, upper, turn, clear, accepted in rows]
 (root / "doc" / "trim_search.csv").write_text("\n".join(lines) + "\n")
 (root / "netlist" / "trim_code.spice").write_text(
     "* Trim code chosen at typical\n\n"

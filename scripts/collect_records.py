@@ -39,7 +39,7 @@ if arguments.record == "mismatch":
 with open(output, "w", newline="") as handle:
     handle.write(f"# written by scripts/collect_records.py ({target}) from bench/{bench}.py: {what}; "
                  "the Verilog-A model fitted to the extracted core at each point\n")
-    writer = csv.DictWriter(handle, fieldnames=fields)
+    writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
     writer.writeheader()
     writer.writerows(rows)
 print(f"collect_records: wrote {len(rows)} rows to {output}")

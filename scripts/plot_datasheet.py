@@ -33,7 +33,7 @@ MAP_COLUMNS = ["corner", "vdd", "temp", "code", "iip3_dbm", "slope_lower", "slop
 SWEEP_COLUMNS = ["state", "pin_dbm", "fundamental_dbv", "im3_lower_dbv", "im3_upper_dbv"]
 MISMATCH_COLUMNS = (["sample", "iip3_trim_dbm", "best_code", "best_iip3_dbm"]
                     + [f"code{code}" for code in CODES])
-TRIM_COLUMNS = ["code", "iip3_dbm", "slope_lower", "slope_upper", "phase_turn_deg", "accepted"]
+TRIM_COLUMNS = ["code", "iip3_dbm", "slope_lower", "slope_upper", "phase_turn_deg", "grid_clear", "accepted"]
 
 
 class DataError(Exception):
