@@ -30,9 +30,9 @@ ANCHOR_DBM = -30.0
 WIDTH_IN, HEIGHT_IN, DPI = 7.2, 4.0, 100
 
 MAP_COLUMNS = ["corner", "vdd", "temp", "code", "iip3_dbm", "slope_lower", "slope_upper", "status"]
-SWEEP_COLUMNS = ["state", "pin_dbm", "fundamental_dbv", "im3_lower_dbv", "im3_upper_dbv"]
+SWEEP_COLUMNS = ["state", "pin_dbm", "fundamental_dbv", "im3_lower_dbv", "im3_upper_dbv", "status"]
 MISMATCH_COLUMNS = (["sample", "iip3_trim_dbm", "best_code", "best_iip3_dbm"]
-                    + [f"code{code}" for code in CODES])
+                    + [f"code{code}" for code in CODES] + [f"status{code}" for code in CODES])
 TRIM_COLUMNS = ["code", "iip3_dbm", "slope_lower", "slope_upper", "phase_turn_deg", "grid_clear", "accepted"]
 
 
@@ -301,6 +301,13 @@ def plot_intercept(options):
         if row["state"] not in states:
             table.fail(number, f"state must be on or off ({row['state']!r})")
         power = table.number(number, row, "pin_dbm")
+
+        # Leave out a power where the model gave no figure, and say so
+        if row["status"] != "ok":
+            if not row["status"].startswith("no figure"):
+                table.fail(number, f"status must be ok or 'no figure: ...' ({row['status']!r})")
+            print(f"iip3_sweep: compensator {row['state']}, {power:g} dBm: left out, {row['status']}")
+            continue
         if power in states[row["state"]]:
             table.fail(number, f"second row for {row['state']} at {power:g} dBm")
         lower, upper = (table.number(number, row, column) for column in ("im3_lower_dbv", "im3_upper_dbv"))
