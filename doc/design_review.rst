@@ -5,7 +5,7 @@ The plan was reviewed by reading it against the specification, and a second read
 cases (12 to 14). Findings 15 to 19 come from the review of the revised plan, and rows 20 to 28 from
 the review of the first landed circuit. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it now. Figures name their run and say whether they come from the
-schematic or the extracted core. Row 10 has no covering run yet, since the model is not built.
+schematic or the extracted core. Row 29 comes from the model's map.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,9 @@ schematic or the extracted core. Row 10 has no covering run yet, since the model
        (on the extracted core at code 2 the lower product's ratio is 0.44 at ss_hot, 0.96 at tt and
        1.18 at ff_cold), but no corner reaches a null.
      - iip3 bench at all five corners on the extracted core (rows iip3 and slope_off, and the injection
-       figures it prints), and the crossings (doc/crossings.md). The ratio over the full supply and
-       temperature grid waits for the model (row model_grid, pending).
+       figures it prints), the crossings (doc/crossings.md), and over the full supply and temperature
+       grid the model_grid bench at every corner and ``make map``. The grid shows a partial null of
+       the upper product at tt and -40 C (row 29).
    * - 3
      - The S21 chain summed to 11 dB, and ss_hot fell below 10 dB.
      - blocks s21
@@ -50,8 +51,7 @@ schematic or the extracted core. Row 10 has no covering run yet, since the model
      - blocks iip3
      - M1 runs in strong inversion with Cex from gate to source.
      - headroom bench over the -24 dBm two-tone swing (row headroom), row slope_off
-   * - M2's gate saw the whole OUT swing, far past its weakly nonlinear range. As first built, CC1 and
-       CDIV still passed 92 % of OUT, so the divider did not cut the swing.
+   * - 5
      - M2's gate saw the whole OUT swing, far past its weakly nonlinear range. As first built, CC1 and
        CDIV still passed 92 % of OUT, so the divider did not cut the swing.
      - blocks iip3_rise
@@ -64,8 +64,9 @@ schematic or the extracted core. Row 10 has no covering run yet, since the model
      - blocks trim_cover
      - M2 and its VG2 replica are 1:1, each with 3.6 um^2 of gate.
      - mismatch bench, 30 fixed-seed samples at tt on the extracted core (rows trim_cover and vth_m2,
-       sigma over mean 0.0170, M2 threshold sigma 2.06 mV). Carrying the mismatch to IIP3 waits for the
-       model.
+       sigma over mean 0.0170, M2 threshold sigma 2.06 mV), and ``make mismatch-iip3``
+       (doc/mismatch_iip3.csv, model): at code 3 the 30 samples give +10.60 dBm at least and a sigma of
+       0.13 dB, and every sample's best code lies between 0 and 5.
    * - 7
      - CI needed about 190 full transients.
      - costs the 30-minute aim
@@ -88,7 +89,13 @@ schematic or the extracted core. Row 10 has no covering run yet, since the model
      - A 9 dB rise leaves a model no room to match within 3 dB near the null.
      - blocks model_match
      - The 7 dB aim relaxes it, and the model keeps every device to fifth order with every capacitor.
-     - Nothing yet: the model is not built (signoff/pending).
+       Each fit must hold the model's gain at OUT within 0.1 dB and 2 degrees of the transistors
+       before its IIP3 counts. Near the upper product's partial null at tt, 1.08 V and -40 C the model
+       still misplaces the null by about two codes (see row 29), though its IIP3 there is within
+       0.45 dB of the transistors'.
+     - model bench at every corner (row model_match, compensator on at the chosen code and off),
+       model_grid bench at every corner, ``make map`` (doc/iip3_map.csv) against the trim search run
+       on the transistors at -40 C and 1.08, 1.2 and 1.32 V, tests/test_model.py and tests/test_fit.py
    * - 11
      - VDD times the mean of I(VDD) is negative in ngspice, so any power passes "at most 20 mW".
      - power unchecked
@@ -182,7 +189,8 @@ schematic or the extracted core. Row 10 has no covering run yet, since the model
      - blocks trim cover upward
      - The compensator was resized (RD 54 um, CC2 9.3 um) so that the trim search on the extracted core
        peaks inside the range, at code 2, with codes 1 and 3 within 0.07 dB. Three sigma of mismatch is
-       1.3 code steps, and code 2 leaves two codes on either side.
+       1.3 code steps. The search now also needs the slope rule over the model's grid, and takes code
+       3 (0.06 dB under code 2 at tt), which leaves three codes below and four above.
      - ``make trim`` (doc/trim_search.csv), mismatch bench
    * - 24
      - The S11 minimum sat at 2.62 GHz and the S21 peak at 2.25 GHz.
@@ -212,3 +220,14 @@ schematic or the extracted core. Row 10 has no covering run yet, since the model
      - blocks s21 at ss_hot
      - As row 17, and the buffer's current comes from the temperature-flat reference.
      - sparam bench, S21 at ss_hot
+   * - 29
+     - At tt, 1.08 V and -40 C the upper IM3 product is partly cancelled, and on the transistors its
+       slope is 3.67 to 4.45 for codes 1 to 7 (2.73 for code 0), while code 0 leaves the window at
+       1.2 V (3.74) and 1.32 V (3.52). The model puts that null about two codes away, so its map
+       passes codes 3 and 7 there.
+     - the slope rule off the corners, on the transistors; IIP3 there is near +8.5 dBm
+     - None yet. Code 3 is chosen because it keeps the slope rule over the model's grid, and the
+       transistor figures are printed in the datasheet. The fix lies in the compensator's tracking at
+       cold, where its injected upper product comes close to the amplifier's own.
+     - ``signoff sim signoff/lna.toml trim --corner tt --at vdd=V --at temp=-40`` for V of 1.08, 1.2
+       and 1.32 (extracted layout), and ``make map``; open on signoff/pending

@@ -226,7 +226,7 @@ def plot_trim(options):
     axis.axvline(chosen_code(), color="0.5", linestyle=":")
     axis.set_xlabel("trim code")
     axis.set_ylabel("IIP3, compensator on (dBm)")
-    axis.set_title(f"Trim search at tt ({source}), crosses fail the slope window")
+    axis.set_title(f"Trim search at tt ({source}), crosses are rejected codes")
     figure.tight_layout()
     save(figure, options.images, "trim_iip3.png")
 

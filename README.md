@@ -84,7 +84,7 @@ benches at the crossings of the ranges.
 
 ## Getting started
 
-The project needs ngspice 45, xschem, Magic, KLayout and netgen, the IHP SG13G2 PDK under `PDK_ROOT`
+The project needs ngspice 45, OpenVAF, xschem, Magic, KLayout and netgen, the IHP SG13G2 PDK under `PDK_ROOT`
 (default /opt/pdk), Python 3.11 with venv, and the `signoff` command, which judges every row of the
 specification at every corner and extracts the drawn core.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -103,14 +103,18 @@ make test     # runs the Python tests, then signoff run on each configuration in
 | `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | 14 minutes |
 | `make layout` | draws lna_core in Magic into build/layout/lna_core.gds | seconds |
 | `make layout-image` | redraws doc/img/lna_core_layout.png from that GDS | seconds |
-| `make trim` | sweeps the 8 codes at tt on the extracted core, writes doc/trim_search.csv and netlist/trim_code.spice | 13 minutes with TRIM_WORKERS=4 (the default is 2) |
+| `make model` | compiles model/lna.va into build/model/lna.osdi with OpenVAF | seconds |
+| `make trim` | sweeps the 8 codes at tt on the extracted core and keeps those that hold the slope rule in doc/iip3_map.csv (so run `make map` first), writes doc/trim_search.csv and netlist/trim_code.spice | 13 minutes with TRIM_WORKERS=4 (the default is 2) |
+| `make map` | fits the model at the 8 codes over the supply and temperature grid at the five corners, writes doc/iip3_map.csv | 25 minutes with 5 jobs |
+| `make mismatch-iip3` | carries the 30 mismatch samples to model IIP3 at every code, writes doc/mismatch_iip3.csv | 12 minutes with 8 jobs |
+| `make sweep` | sweeps the model's tones and IM3 from -40 to -10 dBm at tt, writes doc/iip3_sweep.csv | 5 minutes |
 | `make crossings` | runs the benches at the six crossings of the ranges on the extracted core | 34 minutes when run with 4 jobs (the target runs 2) |
 | `make datasheet` | redraws the plots in doc/img from the last `make test` | seconds |
 | `make help` | lists the targets | |
 
 While you design, run one bench at one corner with
-`signoff sim signoff/lna.toml BENCH --corner tt` (BENCH is iip3, sparam, noise, power, stab or
-mismatch).
+`signoff sim signoff/lna.toml BENCH --corner tt` (BENCH is iip3, sparam, noise, power, stab,
+mismatch, headroom, model or model_grid).
 
 ## Layout of the repository
 
@@ -120,7 +124,8 @@ mismatch).
 | netlist/ | lna_core, lna_top, the inductor model and the trim code |
 | layout/ | the Magic script that draws lna_core, and the EXTBlock step for its rppd and rhigh resistors |
 | bench/ | one ngspice testbench per measurement, with its post-processing script |
-| python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter) |
+| model/ | the Verilog-A power-series device of the behavioural model |
+| python/ | the measurement package lna_measure (IIP3 extractor, K and b calculator, ring-down fitter, the model's coefficient fitter) |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the LNA and of the drawn core, the locked limits and the list of open items |
 | scripts/ | the generators of the datasheet plots and of the layout image |

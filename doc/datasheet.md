@@ -40,12 +40,12 @@ current comes from IREF, so the core has no self-biased loop and needs no start-
 
 With EN high the compensator is on. With EN low, M2's source is opened, the gates of M2 and of M3's sink
 are pulled to VSS and M3's source is held at VDD, so that M3 has no gate drive whatever the swing on
-OUT. The supply current at tt then falls from 15.36 mA (code 2) to 13.75 mA (schematic, from the
+OUT. The supply current at tt then falls from 15.43 mA (code 3) to 13.75 mA (schematic, from the
 trim_currents run named under Trim).
 
 The trim scales the current of M2's bias replica as I_nom (0.75 + code/14), and M2 follows it. The sink
 of the follower M3 is not trimmed. You
-set T2..T0 to the code in netlist/trim_code.spice (code 2), which `make trim` chose at tt on the
+set T2..T0 to the code in netlist/trim_code.spice (code 3), which `make trim` chose at tt on the
 extracted core, and the same code must hold over the whole supply and temperature range. The
 testbenches drive EN and T2..T0 through 1 kohm.
 
@@ -158,30 +158,84 @@ devices). The compensator current is the rise of the supply current over its EN-
 One code step moves the compensator current by 69 uA, which is 3.8 % of its value at code 5. Mismatch
 moves that current by 1.70 % (one sigma of 30 samples at tt and code 5, extracted layout, make test),
 so three sigma is 5.1 % and takes 1.3 code steps. The trim must therefore reach two codes on either
-side of the chosen one, and code 2 leaves codes 0 to 4.
+side of the chosen one, and code 3 leaves three codes below it and four above.
 
-| Mismatch carried to IIP3, 30 samples at tt | Figure | Source | Run |
-|---|---|---|---|
-| IIP3 at code 2, least, mean and sigma | to be filled from the run named | model | the run that writes doc/mismatch_iip3.csv |
-| Best code of each sample | to be filled from the run named | model | the run that writes doc/mismatch_iip3.csv |
+`make mismatch-iip3` fits the model to each of the 30 fixed-seed samples of the mismatch bench at
+every code, carrying each device's drawn threshold and current factor and each resistor's drawn value
+into its fit, into doc/mismatch_iip3.csv (model, fitted to the extracted core at tt).
+
+| Mismatch carried to IIP3, 30 samples at tt | Figure |
+|---|---|
+| IIP3 at code 3, least, mean and sigma | +10.60 dBm, +10.90 dBm, 0.13 dB |
+| Best code of each sample | 0 (3 samples), 1 (5), 2 (7), 3 (6), 4 (7), 5 (2) |
+| Most that a sample gains from its best code over code 3 | 0.30 dB |
+
+IIP3 changes by at most 0.93 dB over the 8 codes in any sample, so a sample's best code is a weak optimum. Every
+sample's best code lies inside the range, and none needs a code above 5, so the trim covers the
+mismatch with room on both sides.
+
+![Mismatch carried to IIP3](img/mismatch_iip3.png)
 
 ![IIP3 against trim code](img/trim_iip3.png)
 
-IIP3 against code at tt, from doc/trim_search.csv (`make trim`, extracted layout). Every code keeps
-both IM3 slopes within 2.7 to 3.3, and code 2 gives the highest IIP3.
+IIP3 against code at tt, from doc/trim_search.csv (`make trim`, extracted layout), with a cross on each rejected code. Every code keeps
+both IM3 slopes within 2.7 to 3.3 at tt. Code 2 gives the highest IIP3 there, but only codes 3 and 7
+keep the slope rule over the model's grid (the grid_clear column), so the search takes code 3.
 
 ## IIP3 over the supply and temperature grid
 
-The model maps IIP3 against code over 1.08, 1.2 and 1.32 V and -40, 27 and 105 C at each process
-corner. The map, the intercept plot and the mismatch histogram are drawn by `make datasheet` into
-doc/img once their tables exist.
+The Verilog-A model (model/lna.va, compiled by OpenVAF) holds every MOSFET of lna_core and lna_buf as
+a fifth-order power series of its drain current in vgs, vds and vbs with a linear charge matrix, inside
+the extracted network of the core, the kit's resistors and capacitors, the lumped inductors and the
+200 fF load. Its coefficients are fitted at each corner, supply, temperature and code from DC and AC
+sweeps of each device over the swing that it sees at -24 dBm per tone, and every fit must hold the
+model's gain at OUT within 0.1 dB and 2 degrees of the transistors before its two-tone runs count.
 
-| Figure | Value | Source | Run |
-|---|---|---|---|
-| Least IIP3 at code 2 over the grid, each process corner | to be filled from the run named | model | the run that writes doc/iip3_map.csv |
-| IIP3 against code at 1.2 V, one line per temperature (iip3_map.png) | to be filled from the run named | model | the run that writes doc/iip3_map.csv |
-| Intercept plot at tt, compensator on and off (iip3_intercept.png) | to be filled from the run named | model | the run that writes doc/iip3_sweep.csv |
-| Mismatch histogram and best codes (mismatch_iip3.png) | to be filled from the run named | model | the run that writes doc/mismatch_iip3.csv |
+`make map` fits each of the 8 codes at the 9 points of 1.08, 1.2 and 1.32 V by -40, 27 and 105 C at
+each process corner, into doc/iip3_map.csv (model, fitted to the extracted core). The grid replaces
+a corner's supply and temperature, so ss_cold and ss_hot give the same map, as do ff_cold and ff_hot.
+
+| Process | Least IIP3 at code 3 | Where | IM3 slopes at code 3 | Codes that keep the slope rule everywhere |
+|---|---|---|---|---|
+| tt | +5.15 dBm | 1.08 V, 105 C | 2.92 to 3.36 | 3 and 7 |
+| ss | +4.76 dBm | 1.08 V, 105 C | 2.87 to 3.17 | all |
+| ff | +5.14 dBm | 1.08 V, 105 C | 2.94 to 3.13 | all |
+
+Every code gives at least +4.67 dBm at every point of every process, so IIP3 itself holds the
+specification's -7 dBm over the grid with any code. What narrows the choice is the upper product
+(2.5 GHz) at tt and -40 C. With the compensator on it is partly cancelled there, and its slope between
+-30 and -24 dBm leaves 2.5 to 3.5 for codes 2, 4, 5 and 6 at 1.08 V and for codes 0 and 1 at 1.2 V on
+the model. The trim search therefore takes the best code at tt among those that keep the slope rule
+over the model's grid, which is code 3.
+
+![IIP3 against trim code over the grid](img/iip3_map.png)
+
+IIP3 against code at 1.2 V, one line per temperature, from doc/iip3_map.csv (`make map`, model). A
+cross marks a point whose IM3 slope lies outside the window.
+
+Note that the model places the upper product's partial null at tt, 1.08 V and -40 C about two codes
+away from where the transistors have it. The trim search run at that point on the transistors
+(`signoff sim signoff/lna.toml trim --corner tt --at vdd=1.08 --at temp=-40`, extracted layout) gives
+upper-product slopes of 2.73, 4.45, 4.41, 4.11, 3.92, 3.80, 3.73 and 3.67 for codes 0 to 7, where the
+model gives 2.74, 2.56, 2.03, 2.92, 4.29, 3.74, 3.55 and 3.45. IIP3 from the lower product, which is
+the worse one there, is +8.48 dBm at code 3 on the transistors and +8.92 dBm on the model. At 1.2 V
+and 1.32 V and -40 C the two agree within 0.15 in slope (codes 0 to 3 at 1.2 V on the
+transistors: 3.74, 3.61, 3.55 and 3.50,
+against 3.83, 3.52, 3.42 and 3.36 on the model). So at tt, 1.08 V and -40 C the transistors keep IIP3 near
++8.5 dBm with every code but break the slope rule on the upper product with every code but 0, and no
+single code keeps that rule over the three supplies at -40 C. This stands on signoff/pending.
+
+### Intercept
+
+![Intercept plot](img/iip3_intercept.png)
+
+Output fundamental and the worse IM3 product at OUT against input power per tone at tt and code 3,
+from doc/iip3_sweep.csv (`make sweep`, model). The lines are extrapolated at 1:1 and 3:1 from
+-30 dBm, which gives +10.9 dBm with the compensator on and +5.2 dBm with it off. Each power above
+-24 dBm is fitted over its own swing. Above -20 dBm with the compensator on, and above -24 dBm with it
+off, the fifth-order series no longer fits M1c (and at some powers M2 or the bias devices) within
+0.2 % of its sweep, because the devices leave saturation at the swing extremes, so those powers have
+no figure and are listed as such in the table.
 
 ## Layout
 

@@ -333,3 +333,54 @@ The buffer's own IM3 is part of the own products, so RGATE was also run at both 
 (the same bench on the extracted core, RD 54 um and CC2 9.3 um, code 2). At 204 ohm the rise was
 4.62 dB, with the split at tt 2.12 dB, and at 408 ohm it was 4.19 dB, with the split 1.24 dB and IIP3
 off +6.02 dBm. RGATE stays at 306 ohm.
+
+## Model fit of the first cut
+
+The first fits of the power-series model failed in four ways, each seen in
+`signoff sim signoff/lna.toml model --corner tt` on the extracted core.
+
+- Fingers whose bulk or gate is tied to their source were swept with that pin driven as well, which
+  gave the fitter columns that the circuit never moves. A pin tied to the source now adds no variable.
+- The cascode M1c was fitted from the wrong end of its channel, because its extracted fingers are drawn
+  either way round. The drain of a fitted device is now the end away from the bulk at the operating
+  point, and each finger is copied onto the bench with its own orientation.
+- Devices switched off with EN low carry picoamperes, so a residual relative to their span has no
+  meaning there. A fit passes at 0.2 % of its span or 10 nA, whichever is larger.
+- ngspice prints a singular-matrix warning in some operating points and then recovers, and the first
+  run_ngspice took the warning for a failure. Map points at 1.32 V and 105 C (codes 3 and 5) stopped
+  for that reason only. A run now fails on an error or an abort line and on its exit code.
+
+## Mismatch samples off the transistors' operating point
+
+The mismatch samples were first carried into the fit as each device's threshold shift alone, read
+from the fingers in the circuit's operating point. The model's gain at OUT then missed the
+transistors' by about 0.14 dB, over the 0.1 dB that the fit must hold, so every code of a sample
+failed the gain check. Two effects were missing. The mismatch of each device's current factor is not in
+its threshold, and the kit's resistors draw their own mismatch, which a second run on the mismatch
+models draws again in another order. With the current factor added (each fitted device scaled by the
+circuit's current over the nominal device's at the shifted bias), sample 1 of
+`signoff sim signoff/lna.toml mismatch --corner tt --samples 30` at code 2, fitted by
+`lna_measure.model.record` in a scratch run, still sat 4.9 mV off in the bias block and 0.101 dB off at
+OUT. Each kit resistor that carries current now also gets the circuit's resistance through its m, and
+the model runs on the nominal models. The same sample then gave an operating point within 0.003 mV and
+a gain within 0.010 dB and 0.11 degrees.
+
+## Upper-product slope at tt and -40 C
+
+The first model_grid run at tt with code 2 stopped at 1.08 V and -40 C, where the model's upper product
+(2.5 GHz) rose with a slope of 2.03 between -30 and -24 dBm. `make map` showed the same point out of
+the window for codes 2, 4, 5 and 6, and 1.2 V and -40 C out for codes 0 and 1. The trim search run on
+the transistors at the three supplies at -40 C (`signoff sim signoff/lna.toml trim --corner tt --at
+vdd=V --at temp=-40`, extracted core) disagreed at 1.08 V. There the transistors' upper slope is 2.73
+at code 0 and 4.45, 4.41, 4.11, 3.92, 3.80, 3.73 and 3.67 at codes 1 to 7, so the partial null of the
+upper product lies near codes 1 and 2 on the transistors and between codes 3 and 4 on the model. At
+1.2 V and 1.32 V the two agree within 0.15. The compensator's injected upper product comes close to
+the amplifier's own at cold, so the small residue is set by terms that the fifth-order fit over the
+-24 dBm swing does not hold, with M1c and M5 near the edge of saturation at 1.08 V. A fit box of 2.0
+times the swing moved the model's slope at code 2 to 3.80, but M5 and M1c then missed the 0.2 %
+residual, so the box stays at 1.3 times the swing.
+
+The trim search now keeps only codes that hold the slope rule over the model's grid, and takes code 3
+(+11.20 dBm at tt against +11.27 dBm at code 2). The transistors still break the rule on the upper
+product at tt, 1.08 V and -40 C with every code but 0, where IIP3 from the lower product is near
++8.5 dBm, and this stands on signoff/pending.
