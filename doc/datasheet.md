@@ -225,12 +225,12 @@ against 3.83, 3.52, 3.42 and 3.36 on the model). So at tt, 1.08 V and -40 C the 
 +8.5 dBm with every code but break the slope rule on the upper product with every code but 0, and no
 single code keeps that rule over the three supplies at -40 C. This stands on signoff/pending.
 
-The planted fault tests/faults/vb1_source_width.patch draws MSOURCEB1 with the VB3 source's size
-(24 um in 6 fingers for 104 um in 26), which starves M1. On a copy of the project with the patch
-applied, `signoff sim signoff/lna.toml model_grid --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` gave
--12.26 dBm at tt and -13.38 dBm at ss, both at 1.08 V and -40 C. At ff the faulted model's operating
-point did not converge at 1.08 V and -40 C, so the row fails there with no figure. signoff's fault
-check reruns that row with the patch in every `make test`.
+The planted fault tests/faults/bias_stub_rail.patch ties the foot of RBIAS and the top plate of CB1
+to the VB3 rail instead of VB1, in the core netlist, on the bias sheet and in the layout, so LVS still
+matches. M1's gate then sits near 0.4 V and M1 carries well under 1 mA. On a copy of the project with
+the patch applied, `signoff sim signoff/lna.toml model_grid` gave -16.78 dBm at tt, -17.37 dBm at ss
+and -16.79 dBm at ff, each at 1.08 V and -40 C (model). signoff's fault check reruns that row with the
+patch in every `make test`.
 
 ### Intercept
 

@@ -384,3 +384,17 @@ The trim search now keeps only codes that hold the slope rule over the model's g
 (+11.20 dBm at tt against +11.27 dBm at code 2). The transistors still break the rule on the upper
 product at tt, 1.08 V and -40 C with every code but 0, where IIP3 from the lower product is near
 +8.5 dBm, and this stands on signoff/pending.
+
+## Planted fault for the model's grid
+
+No single slip in the compensator (CC1 and CDIV swapped, RD or RL2 at a tenth or ten times, CC2, the
+fingers of M2 or M3) took the model's least IIP3 over the grid at tt below +2 dBm, because the LNA
+alone gives about +5 dBm. The fault must therefore starve or misbias M1. Most size slips in the
+layout's size array break the drawing, and a model run on a broken drawing proves nothing. The first
+candidate, MSOURCEB1 drawn with MSOURCEB3's size (24 um in 6 fingers), gave -12.26 dBm at tt and
+-13.38 dBm at ss in `signoff sim signoff/lna.toml model_grid`, but its layout shorts VB1 to the
+reference gate (`signoff extract signoff/lna.toml lna_core` fails LVS), so it was dropped. Slips that
+keep LVS, such as MSOURCEB1 at ten times its length (-4.28 dBm) or MPDIODE and MSOURCEB1 swapped
+(-5.13 dBm), did not reach -7 dBm. M1's gate-bias stub tied to VB3 keeps LVS and gives -16.78 dBm at
+tt, -17.37 dBm at ss and -16.79 dBm at ff, so it is the planted fault (tests/faults/bias_stub_rail.patch).
+Each candidate was run on a scratch copy of the project with trim code 3.
