@@ -18,9 +18,10 @@ BULK_GRID = np.linspace(-1.0, 1.0, 7)
 BOX_MIN_V = 0.005
 
 # A fit must follow the sweep within this share of the current's span over the box, or within the
-# floor for a device that is switched off
+# floor for a device that is switched off. An off device leaks microamperes at ff_hot along an
+# exponential tail that no fifth-order series follows to 0.2 %, and 50 nA is 1e-5 of M1's current.
 RESIDUAL_MAX = 2e-3
-RESIDUAL_FLOOR_A = 1e-8
+RESIDUAL_FLOOR_A = 5e-8
 
 
 def exponents(order, active=(True, True, True)):
