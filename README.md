@@ -48,21 +48,21 @@ Every figure below comes from one run of `signoff run signoff/lna.toml` (the run
 the extracted lna_core (capacitances only) with the lna_buf netlist, over the five corners (tt; ss
 at 1.08 V and 105 C or -40 C; ff at 1.32 V and 105 C or -40 C, with the matching passive corners).
 signoff's own table calls this "on the schematic" because lna_buf has no layout. The worst value
-over the corners is given, with the corner where it fell. Code 2 was chosen at tt by `make trim` on
-the extracted core.
+over the corners is given, with the corner where it fell. Code 3 was chosen at tt by `make trim` on
+the extracted core, among the codes that keep the IM3 slope rule over the model's grid.
 
 | Row | Specification's limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| IIP3 at tt, compensator on | at least -7 dBm | +11.26 dBm | tt | met |
-| IIP3 at every corner, compensator on | at least -7 dBm | +4.81 dBm | ss_hot | met |
-| IIP3 rise, compensator on less off | at least 6 dB | 5.86 dB | tt | open: missed after four recorded attempts |
-| IIP3 at tt (stretch) | at least +3 dBm | +11.26 dBm | tt | met |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.62 dB | ss_cold | met |
+| IIP3 at tt, compensator on | at least -7 dBm | +11.20 dBm | tt | met |
+| IIP3 at every corner, compensator on | at least -7 dBm | +4.83 dBm | ss_hot | met |
+| IIP3 rise, compensator on less off | at least 6 dB | 5.80 dB | tt | open: missed after four recorded attempts (5.86 dB at code 2) |
+| IIP3 at tt (stretch) | at least +3 dBm | +11.20 dBm | tt | met |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.61 dB | ss_cold | met |
 | S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB | ss_cold | met |
 | NF at 2.35 GHz | at most 5 dB | 3.44 dB | ss_hot | met |
 | Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 193 | ff_hot | met |
 | b, 0.1 to 10 GHz, both EN states, every code | above 0 | 0.209 | ff_hot | met |
-| Supply power at tt | at most 20 mW | 18.44 mW | tt | met |
+| Supply power at tt | at most 20 mW | 18.52 mW | tt | met |
 | Ring-down time constant, on over off | at most 1.5 | 0.967 | ff_cold | met |
 | Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0170 | tt | met |
 | M2 threshold, sigma, 30 samples | reported | 2.06 mV | tt | reported |
@@ -70,12 +70,15 @@ the extracted core.
 | M2's overdrive at the trough (own row) | at least 50 mV | 93.7 mV | ss_cold | met |
 | IM3 slope, compensator off (own row) | at most 3.05 | 3.032 | ff_hot | met |
 | Product split, compensator off (own row) | at most 2 dB | 2.40 dB | ff_cold | open |
-| Gain lost to the compensator (own row) | at most 1.5 dB | 0.41 dB | ss_cold | met |
+| Gain lost to the compensator (own row) | at most 1.5 dB | 0.42 dB | ss_cold | met |
 | Least S11 and greatest S21 at tt (own rows) | 2.25 to 2.45 GHz | 2.34 and 2.27 GHz | tt | met |
-| Model against transistors | within 3 dB | | | open: no model yet |
-| Model IIP3 over the grid | at least -7 dBm | | | open: no model yet |
+| Model against transistors, compensator on and off | within 3 dB | 0.56 dB | ss_cold | met |
+| Model IIP3 at code 3 over the supply and temperature grid | at least -7 dBm | +4.76 dBm | ss | met |
 
-The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. The noise
+The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. That list
+also holds one finding of the project's own: at tt, 1.08 V and -40 C the transistors' upper IM3
+product leaves the slope window with code 3 (and every code but 0), while IIP3 there stays near
++8.5 dBm and the model does not show it (doc/datasheet.md, under the grid). The noise
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its
 extraction and the ratio of its compensator current at code 7 to code 0) and ends SIGNOFF PASS.
@@ -99,8 +102,8 @@ make test     # runs the Python tests, then signoff run on each configuration in
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | the netlists, the layout, and every bench at tt on the extracted core, with the results table | 7 minutes |
-| `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | 14 minutes |
+| `make` | the netlists, the layout, the model, and every bench at tt on the extracted core, with the results table | not timed since the model benches were added, whose tt runs took 9 minutes in `make test` |
+| `make test` | pytest on tests/, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml | 25 minutes |
 | `make layout` | draws lna_core in Magic into build/layout/lna_core.gds | seconds |
 | `make layout-image` | redraws doc/img/lna_core_layout.png from that GDS | seconds |
 | `make model` | compiles model/lna.va into build/model/lna.osdi with OpenVAF | seconds |

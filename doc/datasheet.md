@@ -64,31 +64,32 @@ therefore calls these runs "on the schematic", and this page gives their source 
 | ff_hot | ff | 1.32 V | 105 C | best case |
 
 `make test` runs `signoff run` on signoff/lna.toml and on signoff/lna_core.toml, and the Run column
-names the configuration. The first fifteen rows are the specification's, and the rest are the
-project's own.
+names the configuration. The figures come from the `make test` of `.ci/run` in a clean clone of
+commit 4257ce2, whose circuits and benches are those described here. The first fifteen rows are the
+specification's, and the rest are the project's own.
 
 | Row | Limit | Worst (corner) | tt | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| `iip3_typ`, IIP3 at tt, compensator on | at least -7 dBm at tt | +11.26 dBm (tt) | +11.26 dBm | extracted layout | make test (lna.toml) | met |
-| `iip3`, IIP3 at every corner, compensator on | at least -7 dBm | +4.81 dBm (ss_hot) | +11.26 dBm | extracted layout | make test (lna.toml) | met |
-| `iip3_rise`, IIP3 on less off | at least 6 dB at tt | 5.86 dB (tt) | 5.86 dB | extracted layout | make test (lna.toml) | unmet |
-| `iip3_stretch`, IIP3 at tt | at least +3 dBm at tt (stretch) | +11.26 dBm (tt) | +11.26 dBm | extracted layout | make test (lna.toml) | met |
-| `s21`, least S21, 2.3 to 2.4 GHz | at least 10 dB | 10.62 dB (ss_cold) | 11.70 dB | extracted layout | make test (lna.toml) | met |
-| `s11`, greatest S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB (ss_cold) | -21.99 dB | extracted layout | make test (lna.toml) | met |
+| `iip3_typ`, IIP3 at tt, compensator on | at least -7 dBm at tt | +11.20 dBm (tt) | +11.20 dBm | extracted layout | make test (lna.toml) | met |
+| `iip3`, IIP3 at every corner, compensator on | at least -7 dBm | +4.83 dBm (ss_hot) | +11.20 dBm | extracted layout | make test (lna.toml) | met |
+| `iip3_rise`, IIP3 on less off | at least 6 dB at tt | 5.80 dB (tt) | 5.80 dB | extracted layout | make test (lna.toml) | unmet |
+| `iip3_stretch`, IIP3 at tt | at least +3 dBm at tt (stretch) | +11.20 dBm (tt) | +11.20 dBm | extracted layout | make test (lna.toml) | met |
+| `s21`, least S21, 2.3 to 2.4 GHz | at least 10 dB | 10.61 dB (ss_cold) | 11.68 dB | extracted layout | make test (lna.toml) | met |
+| `s11`, greatest S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB (ss_cold) | -22.00 dB | extracted layout | make test (lna.toml) | met |
 | `nf`, NF at 2.35 GHz, source at 290 K | at most 5 dB | 3.44 dB (ss_hot) | 2.62 dB | extracted layout | make test (lna.toml) | met |
 | `rollett_k`, least K, 0.1 to 10 GHz, both EN states, every code | above 1 | 193 (ff_hot) | 212 | extracted layout | make test (lna.toml) | met |
 | `rollett_b`, least b, same sweep | above 0 | 0.209 (ff_hot) | 0.262 | extracted layout | make test (lna.toml) | met |
-| `power`, supply power with IREF | at most 20 mW at tt | 18.44 mW (tt) | 18.44 mW | extracted layout | make test (lna.toml) | met |
-| `stability`, ring-down time constant, on over off, codes 0, 2 and 7 | at most 1.5 | 0.967 (ff_cold) | 0.950 | extracted layout | make test (lna.toml) | met |
+| `power`, supply power with IREF | at most 20 mW at tt | 18.52 mW (tt) | 18.52 mW | extracted layout | make test (lna.toml) | met |
+| `stability`, ring-down time constant, on over off, codes 0, 3 and 7 | at most 1.5 | 0.967 (ff_cold) | 0.950 | extracted layout | make test (lna.toml) | met |
 | `trim_cover`, compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0170 (tt) | 0.0170 | extracted layout | make test (lna.toml) | met |
 | `vth_m2`, M2 threshold, sigma, 30 samples | reported | 2.06 mV (tt) | 2.06 mV | extracted layout | make test (lna.toml) | reported |
-| `model_match`, model against transistor IIP3 | within 3 dB | to be filled from the run named | | model | make test (lna.toml) | open |
-| `model_grid`, least model IIP3 over 1.08 to 1.32 V and -40 to 105 C | at least -7 dBm | to be filled from the run named | | model | make test (lna.toml) | open |
+| `model_match`, model against transistor IIP3, compensator on at code 3 and off | within 3 dB | 0.56 dB (ss_cold) | 0.35 dB | model against extracted layout | make test (lna.toml) | met |
+| `model_grid`, least model IIP3 at code 3 over 1.08 to 1.32 V and -40 to 105 C | at least -7 dBm | +4.76 dBm (ss_cold and ss_hot) | +5.15 dBm | model | make test (lna.toml) | met |
 | `headroom`, least Vds less Vdsat over the -24 dBm swing, codes 0 and 7 | at least 50 mV | 55.4 mV (ss_hot) | 196.6 mV | extracted layout | make test (lna.toml) | met |
 | `m2_trough`, M2's overdrive at the trough of the swing | at least 50 mV | 93.7 mV (ss_cold) | 151.6 mV | extracted layout | make test (lna.toml) | met |
 | `slope_off`, steepest IM3 slope, compensator off | at most 3.05 | 3.032 (ff_hot) | 3.022 | extracted layout | make test (lna.toml) | met |
 | `im3_split`, 2.2 against 2.5 GHz product, compensator off | at most 2 dB | 2.40 dB (ff_cold) | 1.61 dB | extracted layout | make test (lna.toml) | unmet |
-| `gain_loss`, gain at OUT lost to the compensator | at most 1.5 dB | 0.41 dB (ss_cold) | 0.35 dB | extracted layout | make test (lna.toml) | met |
+| `gain_loss`, gain at OUT lost to the compensator | at most 1.5 dB | 0.42 dB (ss_cold) | 0.36 dB | extracted layout | make test (lna.toml) | met |
 | `s11_centre`, frequency of the least S11 | 2.25 to 2.45 GHz at tt | 2.34 GHz (tt) | 2.34 GHz | extracted layout | make test (lna.toml) | met |
 | `s21_centre`, frequency of the greatest S21 | 2.25 to 2.45 GHz at tt | 2.27 GHz (tt) | 2.27 GHz | extracted layout | make test (lna.toml) | met |
 | `icomp_ratio`, compensator current, code 7 over code 0 | 1.26 to 1.40 | 1.3057 (ss_cold) and 1.3530 (ff_hot) | 1.3277 | extracted layout | make test (lna_core.toml) | met |
@@ -96,47 +97,58 @@ project's own.
 The noise figure is taken at OUT with the buffer and the mixer load attached, and S21 is taken at RFOUT
 through the buffer. The power includes the reference current.
 
-Four rows are open, and they stand in signoff/pending, so the last line of the lna.toml run reads
+Two rows are open, and they stand in signoff/pending, so the last line of the lna.toml run reads
 SIGNOFF OPEN. The lna_core.toml run ends SIGNOFF PASS.
 
-- `iip3_rise` is unmet. Its best figure is 5.86 dB at tt against 6 dB, with code 2 on the extracted
-  core. The injected products lie about 30 degrees apart against the amplifier's own, which caps the
-  rise near 5.7 to 5.9 dB. Four attempts are recorded in doc/failures.md.
+- `iip3_rise` is unmet. It reads 5.80 dB at tt with code 3, and its best figure was 5.86 dB with code 2
+  (extracted layout), against 6 dB. The injected products lie about 30 degrees apart against the
+  amplifier's own, which caps the rise near 5.7 to 5.9 dB. Four attempts are recorded in
+  doc/failures.md.
 - `im3_split` is unmet at the fast corners. Its best figures are 2.40 dB at ff_cold and 2.18 dB at
   ff_hot against 2 dB, because the buffer's own IM3 parts the two products there.
-- `model_match` and `model_grid` have no figure yet, since the Verilog-A model and its benches are
-  still open items.
 
-IIP3 by corner, with the compensator on and off at code 2, from the same lna.toml run on the extracted
+The model rows compare the Verilog-A model, fitted in the same run to the extracted core at each
+corner, with the transistors. At each corner the model bench fits the compensator-on state at code 3
+and the off state, checks the model's gain at OUT (within 0.011 dB and 0.05 degrees at every corner),
+and runs the same two-tone bench on both.
+
+| Corner | Model IIP3 on | Transistors on | Model IIP3 off | Transistors off | Worse difference |
+|---|---|---|---|---|---|
+| tt | +10.93 dBm | +11.20 dBm | +5.05 dBm | +5.40 dBm | 0.35 dB |
+| ss_hot | +4.76 dBm | +4.83 dBm | +3.52 dBm | +3.73 dBm | 0.20 dB |
+| ss_cold | +9.96 dBm | +9.40 dBm | +4.56 dBm | +4.96 dBm | 0.56 dB |
+| ff_cold | +9.27 dBm | +8.78 dBm | +6.33 dBm | +6.80 dBm | 0.49 dB |
+| ff_hot | +8.70 dBm | +8.67 dBm | +5.81 dBm | +5.84 dBm | 0.04 dB |
+
+IIP3 by corner, with the compensator on and off at code 3, from the same lna.toml run on the extracted
 layout:
 
-| Corner | IIP3 on | IIP3 off | Steepest IM3 slope on |
+| Corner | IIP3 on | IIP3 off | IM3 slope on |
 |---|---|---|---|
-| tt | +11.26 dBm | +5.40 dBm | 2.99 |
-| ss_hot | +4.81 dBm | +3.73 dBm | 3.03 |
-| ss_cold | +9.69 dBm | +4.96 dBm | 3.17 |
-| ff_cold | +8.94 dBm | +6.80 dBm | 3.13 |
-| ff_hot | +8.55 dBm | +5.84 dBm | 3.03 |
+| tt | +11.20 dBm | +5.40 dBm | 3.01 |
+| ss_hot | +4.83 dBm | +3.73 dBm | 3.03 |
+| ss_cold | +9.40 dBm | +4.96 dBm | 3.19 |
+| ff_cold | +8.78 dBm | +6.80 dBm | 3.14 |
+| ff_hot | +8.67 dBm | +5.84 dBm | 3.02 |
 
 The same benches at the six crossings of the supply, temperature and passive ranges are given in
 doc/crossings.md, and every row holds there.
 
 ![S-parameters](img/s_parameters.png)
 
-S21 and S11 at code 2 with EN high, tt bold and the other four corners thin. The plot was drawn from
-the Touchstone files of `signoff sim signoff/lna.toml sparam noise` (extracted layout, five corners),
-whose sparam and noise figures equal those of the table to the digits shown.
+S21 and S11 at code 3 with EN high, tt bold and the other four corners thin, drawn from the Touchstone
+files of the sparam runs of `signoff run signoff/lna.toml` in `make test` (extracted layout, five
+corners), the run that gives the table.
 
 ![Noise figure](img/noise_figure.png)
 
-Noise figure at 2.35 GHz at each corner, from the noise runs of the same `signoff sim` (extracted
+Noise figure at 2.35 GHz at each corner, from the noise runs of the same `signoff run` (extracted
 layout). The bench computes one frequency, so no curve over the band is given.
 
 ![Two-tone spectrum](img/two_tone_spectrum.png)
 
-V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from
-`signoff sim signoff/lna.toml iip3 --corner tt` (extracted layout), whose iip3 figures equal those of
-the table at tt. The products at 2.2 and 2.5 GHz fall by 10.55 and 12.75 dB.
+V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from the iip3 run at tt of
+the same `signoff run` (extracted layout). The products at 2.2 and 2.5 GHz fall by 10.37 and 12.90 dB.
 
 ## Trim
 
