@@ -108,10 +108,12 @@ schematic or the extracted core. Row 29 comes from the model's map.
      - blocks iip3 at corners
      - The compensator aims at a partial rise, the amplifier is linear on its own (row slope_off), and
        the trim search rejects codes whose slopes leave 2.7 to 3.3 or whose IM3 phase turns by more
-       than 30 degrees between the two powers. On the extracted core with code 2 the slopes with the
-       compensator on lie within 2.99 to 3.17 at the five corners and within 3.01 to 3.22 at the six
-       crossings (doc/crossings.md), so no corner reaches the deep null. The cost is a rise of 5.86 dB
-       at tt, under the 6 dB limit (signoff/pending).
+       than 30 degrees between the two powers. On the extracted core with code 3 the slopes with the
+       compensator on lie within 3.01 to 3.19 at the five corners, and with code 2 within 3.01 to
+       3.22 at the six crossings (doc/crossings.md), so no corner reaches the deep null. The cost is a
+       rise of 5.80 dB at tt with code 3 (5.86 dB with code 2), under the 6 dB limit
+       (signoff/pending). Off the corners, at tt and -40 C, the upper product does come near a null
+       (row 29).
      - iip3 bench at every corner
    * - 13
      - A compensator loop that oscillates fits a negative decay time, which is smaller than the off

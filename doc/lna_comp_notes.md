@@ -128,7 +128,10 @@ RD, RL2, CC1 and CC2 can be resized in the layout's size array and on the sheet 
 
 The trim search (doc/trim_search.csv, extracted core) peaks at code 2 with +11.27 dBm, code 1 reads
 +11.25 and code 3 +11.20 dBm. Codes 0 and 7 read +11.00 and +10.55 dBm, since the trim scales M2
-alone.
+alone. The search also needs the slope rule to hold over the model's supply and temperature grid
+(doc/iip3_map.csv), which only codes 3 and 7 do, so the chosen code is 3. The tables above were
+taken at code 2, before that rule was added. At code 3, `make test` gives +11.20 dBm at tt and a rise
+of 5.80 dB (doc/datasheet.md).
 
 ## Known limits
 
