@@ -91,7 +91,7 @@ device, which it finds by its nets.
 
 One code step moves the supply step by 69 uA, 3.8 % of its value at code 5, so three sigma of
 mismatch (5.1 %) is 1.3 code steps. The trim therefore keeps two codes on either side of the code
-chosen at tt, which code 2 leaves with codes 0 to 4.
+chosen at tt, and code 3 leaves three codes below it and four above.
 
 ## Currents against code
 
