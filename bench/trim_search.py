@@ -80,11 +80,12 @@ for code, run in zip(CODES, runs):
     except MeasurementError as error:
         raise SystemExit(f"trim_search: code {code}: {error}")
     slopes = (result.slope, *result.product_slopes)
+    clear = code not in misses
     accepted = (all(SLOPE_WINDOW[0] <= slope <= SLOPE_WINDOW[1] for slope in slopes)
-                and turn <= PHASE_TURN_MAX_DEG and code not in misses)
-    rows.append((code, result.iip3_dbm, *result.product_slopes, turn, code not in misses, accepted))
+                and turn <= PHASE_TURN_MAX_DEG and clear)
+    rows.append((code, result.iip3_dbm, *result.product_slopes, turn, clear, accepted))
     print(f"code {code}: IIP3 {result.iip3_dbm:.2f} dBm, slopes {slopes[1]:.2f} {slopes[2]:.2f}, "
-          f"phase turn {turn:.1f} deg, {'clear' if code not in misses else 'not clear'} of the grid's nulls, "
+          f"phase turn {turn:.1f} deg, {'clear' if clear else 'not clear'} of the grid's nulls, "
           f"{'accepted' if accepted else 'rejected'}", file=sys.stderr)
 
 candidates = [row for row in rows if row[-1]]

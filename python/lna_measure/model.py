@@ -102,9 +102,9 @@ def devices(text, cells):
 def kit_resistors(text, cells):
     """The kit resistors of the cells as (cell, instance words)."""
     subckts = subcircuits(text)
-    return [(cell, line.split()) for cell in cells for line in subckts[cell][1]
-            if len(line.split()) > 4 and line.split()[0][:1].lower() == "x"
-            and line.split()[4].lower() in RESISTORS]
+    instances = [(cell, line.split()) for cell in cells for line in subckts[cell][1]]
+    return [(cell, words) for cell, words in instances
+            if len(words) > 4 and words[0][:1].lower() == "x" and words[4].lower() in RESISTORS]
 
 
 def hierarchy():
@@ -475,8 +475,9 @@ def fit_state(folder, header, netlist, cells, state, power_dbm=FIT_POWER_DBM):
     resistor_scale = {}
     if mismatch:
         fit_header = write_header(folder, header, nominal=True)
-        apply_mismatch(folder, fit_header, found, points, maps)
-        resistor_scale = resistor_mismatch(folder, fit_header, resistors, maps, voltage, node_of_net)
+        drawn = fit.read_table(folder / "op_fingers.txt", probes, rows=1)
+        apply_mismatch(folder, fit_header, found, points, maps, drawn)
+        resistor_scale = resistor_mismatch(folder, fit_header, resistors, maps, voltage, node_of_net, drawn)
 
     log(f"model: {state.tag}: DC sweep and capacitances of {len(found)} devices")
     sweep_deck(folder, fit_header, found, points)
@@ -521,17 +522,15 @@ def mismatch_probes(found, maps, quantity):
             for device in found]
 
 
-def apply_mismatch(folder, header, found, points, maps):
+def apply_mismatch(folder, header, found, points, maps, drawn):
     """Carry each device's drawn mismatch into its fit as a threshold shift and a current factor.
 
     The shift is the mean finger threshold in the circuit less that of the nominal device at the same
     bias. The current factor is the circuit's current over the nominal device's with its gate moved
     by the shift, which takes up the mismatch of the current factor that the threshold leaves out.
+    drawn holds the circuit's finger probes from its operating point.
     """
-    folder = Path(folder)
     groups = {quantity: mismatch_probes(found, maps, quantity) for quantity in ("vth", "ids")}
-    flat = [probe for quantity in ("vth", "ids") for group in groups[quantity] for probe in group]
-    drawn = fit.read_table(folder / "op_fingers.txt", flat, rows=1)
     nominal_vth = finger_op(folder, header, found, points, "vth_nominal", "vth")
     for device, probes, nominal in zip(found, groups["vth"], nominal_vth):
         points[device.name].vth_shift = float(np.mean([drawn[probe][0] for probe in probes]) - np.mean(nominal))
@@ -550,17 +549,18 @@ def resistor_probes(cell, words, maps):
     return [f"@{path}[v]", f"@{path}[ibody]"]
 
 
-def resistor_mismatch(folder, header, resistors, maps, voltage, node_of_net):
+def resistor_mismatch(folder, header, resistors, maps, voltage, node_of_net, drawn):
     """Multiplier of each kit resistor's m that gives the nominal resistor the circuit's resistance.
 
     Each resistor is run alone on the nominal models at the circuit's voltages on its pins, and its
     resistance there (voltage over body current) is held against the circuit's. A resistor that
-    carries no current keeps its nominal value, since its mismatch moves no bias.
+    carries no current keeps its nominal value, since its mismatch moves no bias. drawn holds the
+    circuit's resistor probes from its operating point.
     """
+    if not resistors:
+        return {}
     folder = Path(folder)
     circuit_probes = [resistor_probes(cell, words, maps) for cell, words in resistors]
-    flat = [probe for pair in circuit_probes for probe in pair]
-    drawn = fit.read_table(folder / "op_fingers.txt", [probe for probe in flat], rows=1) if flat else {}
     lines = ["* model fit: each kit resistor alone at its circuit voltages", f".include {header}"]
     nominal_probes = []
     for index, (cell, words) in enumerate(resistors):
@@ -568,14 +568,12 @@ def resistor_mismatch(folder, header, resistors, maps, voltage, node_of_net):
             lines.append(f"v{pin}{index} r{pin}{index} 0 {voltage[node_of_net(cell, net.lower())]:.9g}")
         lines.append(" ".join([f"xr{index}", f"ra{index}", f"rb{index}", f"rn{index}", *words[4:]]))
         nominal_probes.append([f"@n.xr{index}.nr1[v]", f"@n.xr{index}.nr1[ibody]"])
-    if not resistors:
-        return {}
+    flat = [probe for pair in nominal_probes for probe in pair]
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "op",
-              f"wrdata r_nominal.txt {' '.join(probe for pair in nominal_probes for probe in pair)}",
-              ".endc", ".end"]
+              f"wrdata r_nominal.txt {' '.join(flat)}", ".endc", ".end"]
     (folder / "r_nominal.sp").write_text("\n".join(lines) + "\n")
     run_ngspice(folder, "r_nominal.sp")
-    nominal = fit.read_table(folder / "r_nominal.txt", [probe for pair in nominal_probes for probe in pair], rows=1)
+    nominal = fit.read_table(folder / "r_nominal.txt", flat, rows=1)
     scale = {}
     for (cell, words), (v_drawn, i_drawn), (v_nominal, i_nominal) in zip(resistors, circuit_probes, nominal_probes):
         current, current_nominal = drawn[i_drawn][0], nominal[i_nominal][0]
