@@ -5,7 +5,8 @@ The plan was reviewed by reading it against the specification, and a second read
 cases (12 to 14). Findings 15 to 19 come from the review of the revised plan, and rows 20 to 28 from
 the review of the first landed circuit. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it now. Figures name their run and say whether they come from the
-schematic or the extracted core. Row 29 comes from the model's map.
+schematic or the extracted core. Row 29 comes from the model's map, and row 30 from the drawn core's
+span row.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +234,8 @@ schematic or the extracted core. Row 29 comes from the model's map.
        cold, where its injected upper product comes close to the amplifier's own.
      - ``signoff sim signoff/lna.toml trim --corner tt --at vdd=V --at temp=-40`` for V of 1.08, 1.2
        and 1.32 (extracted layout), and ``make map``; open on signoff/pending
+   * - 30
+     - The trim spans the compensator current 1.31 to 1.35 times, not the specification's 1.667.
+     - the icomp_ratio row
+     - None kept: a trimmed sink spanned 1.64 to 1.70 but cost the IIP3 rise or split (doc/failures.md).
+     - ``signoff run signoff/lna_core.toml``; open on signoff/pending

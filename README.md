@@ -3,9 +3,12 @@
 This IP is a cascode low-noise amplifier with inductive source degeneration for a 2.3 to 2.4 GHz
 receiver, built from sg13_lv transistors on one 1.2 V supply. A post-IM3 compensator (M2, M3 and Rd)
 samples the LNA output, makes third-order terms of the opposite sign, and returns them to the output
-so that part of the LNA's own IM3 cancels. A 3-bit trim scales the compensator current by
-0.75 + code/14, an enable pin switches it off, a bias mirror takes a PTAT reference current, and a
-50 ohm source-follower buffer serves the S-parameter measurements. The technique is that of "Improving
+so that part of the LNA's own IM3 cancels. A 3-bit trim scales M2's bias replica by 0.75 + code/14,
+an enable pin switches the compensator off, a bias mirror takes a PTAT reference current, and a
+50 ohm source-follower buffer serves the S-parameter measurements. The trim spans less than the
+specification's plus or minus 25 % of the compensator current: from code 0 to code 7 that current
+rises by 1.33 times at tt and 1.31 at ss_cold, against 1.667, because M3's sink is not trimmed
+(open on signoff/pending). The technique is that of "Improving
 the Linearity of CMOS LNA Using the Post IM3 Compensator" (sections II and III).
 
 ## Block diagram
@@ -74,6 +77,7 @@ the extracted core, among the codes that keep the IM3 slope rule over the model'
 | Least S11 and greatest S21 at tt (own rows) | 2.25 to 2.45 GHz | 2.34 and 2.27 GHz | tt | met |
 | Model against transistors, compensator on and off | within 3 dB | 0.56 dB | ss_cold | met |
 | Model IIP3 at code 3 over the supply and temperature grid | at least -7 dBm | +4.76 dBm | ss | met |
+| Trim span, compensator current at code 7 over code 0 (own row, lna_core) | at least 1.62, for the specification's plus or minus 25 % | 1.306 | ss_cold | open: only M2's replica is trimmed |
 
 The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. That list
 also holds one finding of the project's own: at tt, 1.08 V and -40 C the transistors' upper IM3
@@ -81,7 +85,9 @@ product leaves the slope window with code 3 (and every code but 0), while IIP3 t
 +8.5 dBm and the model does not show it (doc/datasheet.md, under the grid). The noise
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its
-extraction and the ratio of its compensator current at code 7 to code 0) and ends SIGNOFF PASS.
+extraction and the ratio of its compensator current at code 7 to code 0) and ends SIGNOFF OPEN: that
+ratio is 1.306 to 1.353 over the corners (1.328 at tt), short of its bound of 1.62, and the planted
+fault that the ratio should catch is pending with it, while LVS catches the same fault.
 doc/datasheet.md gives every figure at tt and at its worst corner, and doc/crossings.md the same
 benches at the crossings of the ranges.
 

@@ -44,7 +44,8 @@ OUT. The supply current at tt then falls from 15.43 mA (code 3) to 13.75 mA (sch
 trim_currents run named under Trim).
 
 The trim scales the current of M2's bias replica as I_nom (0.75 + code/14), and M2 follows it. The sink
-of the follower M3 is not trimmed. You
+of the follower M3 is not trimmed, so the compensator current grows only 1.33 times from code 0 to
+code 7 at tt, less than the specification's plus or minus 25 % (see Trim). You
 set T2..T0 to the code in netlist/trim_code.spice (code 3), which `make trim` chose at tt on the
 extracted core, and the same code must hold over the whole supply and temperature range. The
 testbenches drive EN and T2..T0 through 1 kohm.
@@ -92,13 +93,14 @@ specification's, and the rest are the project's own.
 | `gain_loss`, gain at OUT lost to the compensator | at most 1.5 dB | 0.42 dB (ss_cold) | 0.36 dB | extracted layout | make test (lna.toml) | met |
 | `s11_centre`, frequency of the least S11 | 2.25 to 2.45 GHz at tt | 2.34 GHz (tt) | 2.34 GHz | extracted layout | make test (lna.toml) | met |
 | `s21_centre`, frequency of the greatest S21 | 2.25 to 2.45 GHz at tt | 2.27 GHz (tt) | 2.27 GHz | extracted layout | make test (lna.toml) | met |
-| `icomp_ratio`, compensator current, code 7 over code 0 | 1.26 to 1.40 | 1.3057 (ss_cold) and 1.3530 (ff_hot) | 1.3277 | extracted layout | make test (lna_core.toml) | met |
+| `icomp_ratio`, compensator current, code 7 over code 0 | 1.62 to 1.71, the specification's plus or minus 25 % | 1.3057 (ss_cold) and 1.3530 (ff_hot) | 1.3277 | extracted layout | make test (lna_core.toml) | unmet |
 
 The noise figure is taken at OUT with the buffer and the mixer load attached, and S21 is taken at RFOUT
 through the buffer. The power includes the reference current.
 
-Two rows are open, and they stand in signoff/pending, so the last line of the lna.toml run reads
-SIGNOFF OPEN. The lna_core.toml run ends SIGNOFF PASS.
+Two rows of the lna.toml run are open, and they stand in signoff/pending, so its last line reads
+SIGNOFF OPEN. The lna_core.toml run also ends SIGNOFF OPEN: its icomp_ratio row and the planted
+fault that the row should catch stand in signoff/pending.
 
 - `iip3_rise` is unmet. It reads 5.80 dB at tt with code 3, and its best figure was 5.86 dB with code 2
   (extracted layout), against 6 dB. The injected products lie about 30 degrees apart against the
@@ -166,6 +168,13 @@ devices). The compensator current is the rise of the supply current over its EN-
 | 5 | 1 0 1 | 1.107 | 591 | 15.57 | 1.82 |
 | 6 | 1 1 0 | 1.179 | 625 | 15.64 | 1.89 |
 | 7 | 1 1 1 | 1.250 | 658 | 15.71 | 1.96 |
+
+The scale is that of M2's bias replica MG2R, the only trimmed current. The trim spans less than the
+specification's plus or minus 25 % of the compensator current, which would be 1.667 from code 0 to
+code 7. On the extracted core that ratio is 1.328 at tt and 1.306 at ss_cold, the least of the five
+corners (1.353 at ff_hot), from `signoff run signoff/lna_core.toml` (trim_span), and the schematic
+table above gives 1.33. M3's sink is not trimmed and carries about 0.58 mA at every code, and M2
+spans 1.57 rather than its replica's 1.66. The row is open on signoff/pending.
 
 One code step moves the compensator current by 69 uA, which is 3.8 % of its value at code 5. Mismatch
 moves that current by 1.70 % (one sigma of 30 samples at tt and code 5, extracted layout, make test),
@@ -273,13 +282,14 @@ which checks the core on its own at the five corners.
 | LVS, Magic and netgen | 84 devices (parallel ones merged) and 44 nets match |
 | Extracted wiring capacitance | 1071 fF in all, of which 80 fF touch OUT, 14 fF G and 34 fF S |
 | Extracted netlist | 472 devices: 447 MOSFET fingers, 12 resistors and 13 MIM capacitors |
-| Compensator current, code 7 over code 0 | 1.3057 (ss_cold) to 1.3530 (ff_hot), 1.3277 at tt, against 1.26 to 1.40 |
+| Compensator current, code 7 over code 0 | 1.3057 (ss_cold) to 1.3530 (ff_hot), 1.3277 at tt, against 1.62 to 1.71 (unmet) |
 
 The ratio in the last row is the rise of the supply current over its EN-low value, with OUT fed from
 its own source so that M1's current stays out (bench/trim_span.spice). Because M3's sink is not trimmed,
-the code moves only M2's share and the ratio sits well under the 35/21 of the units. With the bit-2
-group cut off from its switch the ratio falls to 1.132 to 1.153, and the planted fault
-tests/faults/layout_bit2_drain_via.patch is caught by that row and by LVS.
+the code moves only M2's share and the ratio sits well under the 35/21 of the units and the
+specification's 1.667. With the bit-2 group cut off from its switch the ratio falls to 1.132 to
+1.153. LVS catches that planted fault (tests/faults/layout_bit2_drain_via.patch); the row cannot,
+since it fails without the fault, so that case stands in signoff/pending.
 
 You can resize the compensator's passives in the layout's size array alone, since their wiring follows
 their sizes: RD up to 100 um as one bar, RL2 up to 40 um, and CC1 and CC2 up to 11 um a side. A square

@@ -402,3 +402,47 @@ keep LVS, such as MSOURCEB1 at ten times its length (-4.28 dBm) or MPDIODE and M
 (-5.13 dBm), did not reach -7 dBm. M1's gate-bias stub tied to VB3 keeps LVS and gives -16.78 dBm at
 tt, -17.37 dBm at ss and -16.79 dBm at ff, so it is the planted fault (tests/faults/bias_stub_rail.patch).
 Each candidate was run on a scratch copy of the project with trim code 3.
+
+## Trim span of the compensator current
+
+The trim scales only M2's bias replica MG2R, by 0.75 + code/14. The follower's sink MSINK carries
+about 0.58 mA, more than M2, and is not trimmed, and M2 spans less than its replica because only
+its own source has MOFF2's drop. So the compensator current (the rise of the supply current over
+its EN-low value) moves by 1.328 at tt and 1.306 at ss_cold (the least) from code 0 to code 7,
+against the specification's plus or minus 25 %, which is 1.667 (`signoff run
+signoff/lna_core.toml`, trim_span, extracted core). The icomp_ratio row had been bounded at 1.26 to
+1.40, around the design's own spread; it is now bounded at 1.62 to 1.71.
+
+The mend that was built trims the sink as well. A second common-centroid array of 30 flat PMOS
+units (16 on with EN, groups of 2, 4 and 8 switched by T0 to T2) feeds the sink replica MB3R (24/0.5
+um), MG2R's source gets MOFF2R, a twin of MOFF2, and M2's base units fall from 21 to 17. Drawn, DRC
+and LVS clean, it spans 1.641 (ss_hot) to 1.698 (ss_cold), 1.690 at tt. It was not kept, because
+no variant held the IIP3 rise within a tenth of its 5.80 dB at tt. Trimming the sink reverses the
+code's pull on the injection: M3's own IM3 falls as its current rises, and that outweighs M2's
+weak rise, so a higher code injects less. IIP3 peaked highest where M2 carried 0.45 to 0.6 mA and
+the sink 0.56 to 0.59 mA (the old circuit at codes 1 and 2, attempt 4 at code 6), and a span of
+1.667 about such a sink current puts it near 0.75 mA at code 7, under 50 mV from Vdsat at ss_hot.
+
+Each run below is the trim search (`signoff sim signoff/lna.toml trim --corner tt`) on the extracted
+core with the new bias devices added unextracted to a copy of its netlist, unless it says drawn. IIP3
+with the compensator off reads +5.24 to +5.40 dBm in every one.
+
+| Attempt | Change on top of the sink trim | Best code, IIP3 | Rise there | Why left out |
+|---|---|---|---|---|
+| 1 | CC2 8.5 um, RD 58 um, to restore the strength | 3, +11.09 dBm | 5.85 dB | product split off at ff_cold 2.58 dB against 2.40 (iip3 bench at the five corners) |
+| 2 | as 1, with RL2 cut to 25 to 31 um | about +10.8 dBm | 5.40 dB | rise |
+| 3 | M3 widened to 90 and 120 um, CC2 and RD as built | 7, +10.16 and 5, +8.96 dBm | under 4.8 dB | rise; the injection's phase turns |
+| 4, drawn | CC1 8.75 um and CDIV 7.7 um (k from 0.54 to 0.48), CC2 and RD as built | 4, +10.70 dBm, chosen by `make trim` after `make map` | 5.32 dB | rise; codes 5 and 6 (+11.12 dBm) fail the slope rule on the model's grid at tt, 1.08 V and -40 C, and code 7 at 1.2 V |
+
+Around attempt 4, CC1 and CDIV of 8.9 and 7.4 um peaked at code 6 with +11.17 dBm, and larger
+ratios (9.1 and 7.3, 9.2 and 7.15 um) pushed the peak above code 5; smaller ones (8.3 and 8.2, 7.9
+and 8.7 um) lowered it to +10.4 and +10.14 dBm. Raising the sink by 7 % and 14 % (MB3R 22.4 and 21
+um) with attempt 4's divider peaked at code 4 with +10.99 dBm (rise 5.62 dB) and at code 3 with
++10.85 dBm (5.47 dB). A sink twice as wide peaked at +9.90 dBm. A sink of 0.35 um length at 0.61 mA
+left 38 mV of headroom at ss_hot, and the sink at the old 0.58 mA at code 3 left 26.8 mV there at
+code 7 (headroom bench, codes 0 and 7).
+
+The circuit stays as it was, and signoff/pending keeps the icomp_ratio row with 1.306, and the
+span fault, which that row cannot catch while it fails. LVS still catches the same fault. A mend
+that keeps the rise has to hold the sink's current at code 7 near today's, for example with a wider
+span on M2 and a narrower one on the sink, or with more headroom under the sink.
