@@ -226,7 +226,8 @@ span row.
    * - 29
      - At tt, 1.08 V and -40 C the upper IM3 product is partly cancelled, and on the transistors its
        slope is 3.67 to 4.45 for codes 1 to 7 (2.73 for code 0), while code 0 leaves the window at
-       1.2 V (3.74) and 1.32 V (3.52). The model puts that null about two codes away, so its map
+       1.2 V (3.74) and 1.32 V (3.52), and code 3 fails on the edge at 1.2 V (3.50). The model puts
+       that null about two codes away, so its map
        passes codes 3 and 7 there.
      - the slope rule off the corners, on the transistors; IIP3 there is near +8.5 dBm
      - None yet. Code 3 is chosen because it keeps the slope rule over the model's grid, and the

@@ -53,6 +53,8 @@ at 1.08 V and 105 C or -40 C; ff at 1.32 V and 105 C or -40 C, with the matching
 signoff's own table calls this "on the schematic" because lna_buf has no layout. The worst value
 over the corners is given, with the corner where it fell. Code 3 was chosen at tt by `make trim` on
 the extracted core, among the codes that keep the IM3 slope rule over the model's grid.
+Every figure uses the kit's MOSFET models in their default mode (rfmode 0). With the kit's RF mode
+(rfmode 1) S21 fails 10 dB at the slow corners and at ff_cold.
 
 | Row | Specification's limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -80,8 +82,9 @@ the extracted core, among the codes that keep the IM3 slope rule over the model'
 | Trim span, compensator current at code 7 over code 0 (own row, lna_core) | at least 1.62, for the specification's plus or minus 25 % | 1.306 | ss_cold | open: only M2's replica is trimmed |
 
 The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. That list
-also holds one finding of the project's own: at tt, 1.08 V and -40 C the transistors' upper IM3
-product leaves the slope window with code 3 (and every code but 0), while IIP3 there stays near
+also holds one finding of the project's own: at tt and -40 C the transistors' upper IM3 product
+leaves the slope window with code 3 at 1.08 V (and with every code but 0 there), and at 1.2 V it
+fails on the window's edge, while IIP3 there stays near
 +8.5 dBm and the model does not show it (doc/datasheet.md, under the grid). The noise
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its

@@ -53,7 +53,9 @@ testbenches drive EN and T2..T0 through 1 kohm.
 ## Results
 
 Every row is run at the five corners below unless its limit names tt. The extracted lna_core
-(capacitances only) is simulated with the lna_buf schematic, which has no layout. signoff's own table
+(capacitances only) is simulated with the lna_buf schematic, which has no layout. Every figure uses
+the kit's MOSFET models in their default mode (rfmode 0). With the kit's RF mode (rfmode 1) S21
+fails 10 dB at the slow corners and at ff_cold. signoff's own table
 therefore calls these runs "on the schematic", and this page gives their source as extracted layout.
 
 | Corner | Process | VDD | Temperature | Passives |
@@ -242,8 +244,9 @@ model gives 2.74, 2.56, 2.03, 2.92, 4.29, 3.74, 3.55 and 3.45. IIP3 from the low
 the worse one there, is +8.48 dBm at code 3 on the transistors and +8.92 dBm on the model. At 1.2 V
 and 1.32 V and -40 C the two agree within 0.15 in slope (codes 0 to 3 at 1.2 V on the
 transistors: 3.74, 3.61, 3.55 and 3.50,
-against 3.83, 3.52, 3.42 and 3.36 on the model). So at tt, 1.08 V and -40 C the transistors keep IIP3 near
-+8.5 dBm with every code but break the slope rule on the upper product with every code but 0, and no
+against 3.83, 3.52, 3.42 and 3.36 on the model). So at tt and -40 C the transistors keep IIP3 near
++8.5 dBm with every code but break the slope rule on the upper product at 1.08 V with every code but
+0, and at 1.2 V with codes 0 to 3 (code 3 on the window's edge, 3.50), and no
 single code keeps that rule over the three supplies at -40 C. This stands on signoff/pending.
 
 The planted fault tests/faults/bias_stub_rail.patch ties the foot of RBIAS and the top plate of CB1
