@@ -89,8 +89,8 @@ fails on the window's edge, while IIP3 there stays near
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its
 extraction and the ratio of its compensator current at code 7 to code 0) and ends SIGNOFF OPEN: that
-ratio is 1.306 to 1.353 over the corners (1.328 at tt), short of its bound of 1.62, and the planted
-fault that the ratio should catch is pending with it, while LVS catches the same fault.
+ratio misses its bound (the table's last row), and the planted fault that it should catch is pending
+with it, while LVS catches the same fault.
 doc/datasheet.md gives every figure at tt and at its worst corner, and doc/crossings.md the same
 benches at the crossings of the ranges.
 

@@ -44,8 +44,8 @@ OUT. The supply current at tt then falls from 15.43 mA (code 3) to 13.75 mA (sch
 trim_currents run named under Trim).
 
 The trim scales the current of M2's bias replica as I_nom (0.75 + code/14), and M2 follows it. The sink
-of the follower M3 is not trimmed, so the compensator current grows only 1.33 times from code 0 to
-code 7 at tt, less than the specification's plus or minus 25 % (see Trim). You
+of the follower M3 is not trimmed, so the trim spans less than the specification's plus or minus 25 %
+of the compensator current (see Trim). You
 set T2..T0 to the code in netlist/trim_code.spice (code 3), which `make trim` chose at tt on the
 extracted core, and the same code must hold over the whole supply and temperature range. The
 testbenches drive EN and T2..T0 through 1 kohm.
