@@ -430,7 +430,7 @@ with the compensator off reads +5.24 to +5.40 dBm in every one.
 | Attempt | Change on top of the sink trim | Best code, IIP3 | Rise there | Why left out |
 |---|---|---|---|---|
 | 1 | CC2 8.5 um, RD 58 um, to restore the strength | 3, +11.09 dBm | 5.85 dB | product split off at ff_cold 2.58 dB against 2.40 (iip3 bench at the five corners) |
-| 2 | as 1, with RL2 cut to 25 to 31 um | about +10.8 dBm | 5.40 dB | rise |
+| 2 | RL2 cut to 25 and 27.5 um, CC2 and RD as built (31 and 33 um were stopped at code 3, still rising) | 3, +10.80 and 4, +10.82 dBm | 5.40 and 5.42 dB | rise |
 | 3 | M3 widened to 90 and 120 um, CC2 and RD as built | 7, +10.16 and 5, +8.96 dBm | under 4.8 dB | rise; the injection's phase turns |
 | 4, drawn | CC1 8.75 um and CDIV 7.7 um (k from 0.54 to 0.48), CC2 and RD as built | 4, +10.70 dBm, chosen by `make trim` after `make map` | 5.32 dB | rise; codes 5 and 6 (+11.12 dBm) fail the slope rule on the model's grid at tt, 1.08 V and -40 C, and code 7 at 1.2 V |
 

@@ -32,7 +32,7 @@ code 0 to code 7 that current (the rise of the supply current over its EN-low va
 at tt and by 1.306 to 1.353 over the corners (`signoff run signoff/lna_core.toml`, extracted core),
 short of the specification's plus or minus 25 %, which is 1.667; the row is open. A trimmed sink
 reached 1.64 to 1.70, but the follower's own distortion falls as its current rises, so the injection
-weakened with the code, and each of four recorded variants worsened the IIP3 rise at tt by 0.4 dB
+weakened with the code, and each of four recorded variants worsened the IIP3 rise at tt by 0.38 dB
 or more or the product split at ff_cold by 0.18 dB (doc/failures.md, Trim span of the compensator
 current).
 

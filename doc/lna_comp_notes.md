@@ -49,10 +49,9 @@ it expansive there. At 0.35 um M2 needs about 0.5 mA for a compressive term at e
 code 7) raises the injected IM3 by only 18 % at every corner.
 
 The sink is not trimmed. M3's own distortion falls as its current rises, so a trimmed sink pulls the
-injection against M2, and each of four recorded variants worsened the IIP3 rise at tt by 0.4 dB or
-more or the product split at ff_cold by 0.18 dB (doc/failures.md, Trim span of the compensator current). The trim therefore spans the compensator
-current by 1.328 at tt from code 0 to code 7 (1.306 at ss_cold), short of the specification's 1.667.
-Its current comes from the temperature-flat reference in lna_bias (see that block's
+injection against M2. The trim therefore spans the compensator current short of the specification's
+plus or minus 25 % (lna_bias's notes give the figures and the variants that were run). Its current
+comes from the temperature-flat reference in lna_bias (see that block's
 notes). With a sink that followed IREF, the follower's IM3 fell at 105 C along with M2's, and the
 cold corners were overcompensated.
 
