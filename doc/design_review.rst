@@ -127,7 +127,7 @@ span row.
      - M3's gate drop I*RL2 grows with a PTAT current and rsil, so M3's sink loses its headroom at
        ss_hot rather than at ss_cold, and the upper codes stop trimming.
      - blocks the trim range
-     - RL2's drop was chosen from the hot case, and the sink takes its own untrimmed bias (MB3R). The
+     - RL2's drop was chosen from the hot case, and the sink takes its own bias (MB3R). The
        same bench found the buffer sink M5 short at ss_hot twice, and M5 is now 640 um on a 5 um
        replica.
      - headroom bench over the two-tone swing on the extracted core, row headroom at codes 0 and 7 and
@@ -162,8 +162,8 @@ span row.
      - The trim sums assumed an exact 35/21 ratio and the first cut's mismatch, so a layout row near
        35/21 fails the healthy core and a one-unit fault moves it only 2.9 %.
      - a layout row that always fails; trim margin
-     - The core's own row (icomp_ratio) is bounded by the schematic's ratio and its spread over the
-       corners, and the planted fault (bit-2 drain via) moves it more than four times that spread.
+     - The core's own row (icomp_ratio) is bounded at the specification's 1.667 within 5 %, and the
+       planted fault (bit-2 drain via) takes it below that bound at every corner.
      - signoff/lna_core.toml, row icomp_ratio and its two faults (LVS and the row)
    * - 20
      - Cc1 and Cdiv passed 92 % of OUT, so M2's gate swung from 30 to 620 mV of overdrive at tt and
@@ -225,18 +225,16 @@ span row.
      - sparam bench, S21 at ss_hot
    * - 29
      - At tt, 1.08 V and -40 C the upper IM3 product is partly cancelled, and on the transistors its
-       slope is 3.67 to 4.45 for codes 1 to 7 (2.73 for code 0), while code 0 leaves the window at
-       1.2 V (3.74) and 1.32 V (3.52), and code 3 fails on the edge at 1.2 V (3.50). The model puts
-       that null about two codes away, so its map
-       passes codes 3 and 7 there.
-     - the slope rule off the corners, on the transistors; IIP3 there is near +8.5 dBm
-     - None yet. Code 3 is chosen because it keeps the slope rule over the model's grid, and the
+       slope is 3.70, 3.81 and 4.10 for codes 2, 3 and 4. The model's grid puts code 4 at 3.11
+       there, so its map passes code 4.
+     - the slope rule off the corners, on the transistors; IIP3 there is near +8.4 dBm
+     - None yet. Code 4 is chosen because it keeps the slope rule over the model's grid, and the
        transistor figures are printed in the datasheet. The fix lies in the compensator's tracking at
        cold, where its injected upper product comes close to the amplifier's own.
-     - ``signoff sim signoff/lna.toml trim --corner tt --at vdd=V --at temp=-40`` for V of 1.08, 1.2
-       and 1.32 (extracted layout), and ``make map``; open on signoff/pending
+     - the iip3 deck's compensator-on runs at tt, 1.08 V and -40 C (extracted layout), and
+       ``make map``; open on signoff/pending
    * - 30
-     - The trim spans the compensator current 1.31 to 1.35 times, not the specification's 1.667.
+     - Only M2's replica was trimmed, so the compensator current spanned 1.31 to 1.35 times, not 1.667.
      - the icomp_ratio row
-     - None kept: a trimmed sink spanned 1.64 to 1.70 but cost the IIP3 rise or split (doc/failures.md).
-     - ``signoff run signoff/lna_core.toml``; open on signoff/pending
+     - The sink is trimmed too, from 32 units into MB3R.
+     - ``signoff run signoff/lna_core.toml``: 1.634 to 1.683, and the span fault

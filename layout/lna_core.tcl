@@ -2,7 +2,8 @@
 
 # Device sizes as on the sheets, in um: total w, l and fingers of a MOSFET, w and l of a resistor or
 # capacitor. LVS compares them with build/spice/lna_core.spice within 1 %, so a resize on a sheet
-# needs the same edit here. Every trim unit takes the MTRIM entry.
+# needs the same edit here. Every unit of M2's trim takes the MTRIM entry, and every unit of the
+# sink's trim the MSTRIM entry.
 array set size {
     M1             {120 0.13 24}
     M1C            {360 0.13 72}
@@ -24,21 +25,27 @@ array set size {
     MSINK          {80 0.5 16}
     M3             {60 0.5 12}
     MOFF2          {40 0.13 8}
+    MOFF2R         {40 0.13 8}
     MOFF3          {20 0.13 4}
     RL2            {1 36}
-    RD             {1 54}
+    RD             {1 56}
     RG2            {0.5 4}
     CC1            {9.3 9.3}
     CDIV           {7 7}
-    CC2            {9.3 9.3}
+    CC2            {9 9}
     CG2            {20 20}
     MTRIM          {8 1 2}
     MPTRIMDIODE    {32 1 8}
     MTRIMOFF       {1 0.13 1}
-    MSWITCHBASE    {42 0.13 21}
+    MSWITCHBASE    {34 0.13 17}
     MSWITCH0       {4 0.13 2}
     MSWITCH1       {8 0.13 4}
     MSWITCH2       {16 0.13 8}
+    MSTRIM         {3 1 1}
+    MSSWITCHBASE   {18 0.13 9}
+    MSSWITCH0      {2 0.13 1}
+    MSSWITCH1      {4 0.13 2}
+    MSSWITCH2      {8 0.13 4}
     MREF           {14 1 7}
     MREFCASCODE    {28 1 7}
     RREF           {0.5 8}
@@ -51,8 +58,7 @@ array set size {
     MPDIODE        {32 1 8}
     MSOURCEB1      {104 1 26}
     MSOURCEBUF     {28 1 7}
-    MSOURCEB3      {24 1 6}
-    MB3R           {10 0.5 4}
+    MB3R           {32 0.5 8}
     MSOURCEFLAT    {16 1 4}
     MPFLATDIODE    {16 1 4}
     MFLATFOLLOWER  {8 1 4}
@@ -442,8 +448,8 @@ mos MG2R $n [expr {$xgate2 + 0.75}] $yrow
 mos MSINK $n [expr {[get MG2R x2] + 1.0}] $yrow
 mos M3 $n [get MSINK x1] [expr {[get MSINK y2] + 1.2}]
 
-# Drop the MOFF2, MG2R and MSINK sources to the VSS rail
-foreach name {MOFF2 MG2R MSINK} {
+# Drop the MOFF2 and MSINK sources to the VSS rail
+foreach name {MOFF2 MSINK} {
     lassign [strap $name 1 low] y1 y2
     set x [strip $name [last $name 1]]
     rect metal2 [expr {$x - 0.15}] $yvss [expr {$x + 0.15}] $y2
@@ -529,6 +535,25 @@ foreach {name net} {MSINK VB3 MOFF2 EN} {
     drop $net $x [gatepin $name $x]
 }
 
+# Place MOFF2R under MG2R, below the VSS rail and under the bias rails
+lassign $size(MOFF2R) w l fingers
+mos MOFF2R $n [get MG2R x1] [expr {$yvss - 1.55 - double($w) / $fingers}]
+
+# Lift the MG2R source over the VSS rail down to the MOFF2R drain (G2RSOURCE)
+set x [strip MG2R [last MG2R 1]]
+lassign [strap MOFF2R 0 high] y1 y2
+via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
+vline metal3 $x [expr {($y1 + $y2) / 2.0}] [lift $x [strap MG2R 1 low]]
+
+# Lift the MOFF2R source to the VSS rail halfway to the VB3 drop, and drop its gate to EN
+set x [expr {($x + [strip MSINK 0]) / 2.0}]
+lassign [strap MOFF2R 1 low] y1 y2
+via via2 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]
+vline metal3 $x [expr {($y1 + $y2) / 2.0}] $yvss
+via via2 $x $yvss 0.3 0.6
+set x [strip MOFF2R 2]
+drop EN $x [gatepin MOFF2R $x]
+
 # Place CC1 over CDIV, CTANK above them and CC2 right of CTANK over the RD column
 # Each stands clear for the later resizes: CC1 and CC2 up to 11 um, RL2 up to 40 um and RD up to
 # 100 um. The square from x = 92 to 101.2 and y = 134 to 143.2, between RL2 and CDIV, is kept
@@ -600,14 +625,15 @@ vline metal3 $x 1.2 [expr {[get CG2 y1] - 1.7}] 0.3
 via via3 $x 1.5 0.6 0.6
 
 # Place the trim units common-centroid, 7 by 5 in a ring of dummies, rows listed from the bottom
-# (B base, 0 to 2 the bit groups), each row with Metal2 tracks for VDD, BASE and GROUP0 to GROUP2
+# (B base, 0 to 2 the bit groups, D a dummy), each row with Metal2 tracks for VDD, BASE and
+# GROUP0 to GROUP2
 puts "lna_core: trim array"
 set pattern {
-    {B B 1 B 2 B B}
+    {D B 1 B 2 B D}
     {B 2 B 1 B 2 B}
     {2 B 0 B 0 B 2}
     {B 2 B 1 B 2 B}
-    {B B 2 B 1 B B}
+    {D B 2 B 1 B D}
 }
 array set prefix {B MTRIMBASE 0 MTRIM0 1 MTRIM1 2 MTRIM2}
 array set next {B 0 0 0 1 0 2 0}
@@ -625,14 +651,17 @@ set dummies 0
 for {set row 0} {$row < 7} {incr row} {
     set y [expr {$ay + $row * $pitchy}]
     for {set column 0} {$column < 9} {incr column} {
+        set group D
         if {$row >= 1 && $row <= 5 && $column >= 1 && $column <= 7} {
             set group [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]]
+        }
+        if {$group eq "D"} {
+            set name DTRIM_[incr dummies]
+        } else {
             set name $prefix($group)_$next($group)
             incr next($group)
-        } else {
-            set group D
-            set name DTRIM_[incr dummies]
         }
+        set used($column,$row) [expr {$group ne "D"}]
         set size($name) $size(MTRIM)
         mos $name sg13_lv_pmos [expr {$ax + $column * $pitchx}] $y
         set unit($column,$row) $name
@@ -661,9 +690,14 @@ for {set row 0} {$row < 7} {incr row} {
     }
 
     # Join the row's gate bars and drop a PTRIM pin between the middle columns
+    # The bar runs from the first to the last unit in use, clear of the dummies' gates on VDD.
     if {$tracks == 5} {
+        set first 1
+        set last 7
+        while {!$used($first,$row)} {incr first}
+        while {!$used($last,$row)} {incr last -1}
         set ybar [expr {$y + 0.15}]
-        rect metal1 [strip $unit(1,$row) 0] [expr {$ybar - 0.08}] [strip $unit(7,$row) end] [expr {$ybar + 0.08}]
+        rect metal1 [strip $unit($first,$row) 0] [expr {$ybar - 0.08}] [strip $unit($last,$row) end] [expr {$ybar + 0.08}]
         set xptrim [expr {([strip $unit(3,$row) end] + [strip $unit(4,$row) 0]) / 2.0}]
         set yptrim [gatepin $unit(3,$row) $xptrim]
         via via2 $xptrim $yptrim
@@ -856,6 +890,144 @@ foreach {name net} {MCLAMPG2 VG2 MCLAMPB3 VB3} {
 }
 rect metal2 [expr {$xout - 0.15}] [expr {$ypin - 0.15}] [expr {[strip MCLAMPB3 0] + 0.15}] [expr {$ypin + 0.15}]
 
+# Place the sink trim units common-centroid, 8 by 4 with a dummy at each row end, rows listed from
+# the bottom (B base, 0 to 2 the bit groups), each row with Metal2 tracks for VDD, SBASE and SGROUP0
+# to SGROUP2
+# The array hangs from the switch row down under the bottom rings, which are Metal4 only there, and
+# has no room for dummy rows above and below. The pattern is point-symmetric, so every group has the
+# same share of the two edge rows.
+puts "lna_core: sink trim"
+set pattern {
+    {B 2 B 1}
+    {2 B 0 B}
+    {B 1 B 2}
+    {B 2 B B}
+    {B B 2 B}
+    {2 B 1 B}
+    {B 0 B 2}
+    {1 B 2 B}
+}
+array set prefix {B MSTRIMBASE 0 MSTRIM0 1 MSTRIM1 2 MSTRIM2}
+array set next {B 0 0 0 1 0 2 0}
+lassign $size(MSTRIM) w l fingers
+set finger [expr {double($w) / $fingers}]
+set pitchx [expr {$fingers * ($l + 0.38) + 1.24}]
+set pitchy [expr {$finger + 2.2}]
+set tpitch [expr {($finger - 0.12) / 5.0}]
+set yswitch [expr {$yn - 5.0}]
+set xsink [expr {$xcollect + 5.0}]
+set ysink [expr {$yswitch - 1.2 - 7 * $pitchy - $finger - 0.68}]
+set xsinkright [expr {$xsink + 6 * $pitchx - 0.63}]
+
+# Keep the right edge, between the VB3 line and the VDD ring, for PFLAT and VB3R
+array set xedge {PFLAT 192.6 VB3R 193.6}
+
+# Place each sink switch under its inverter, strip 0 0.55 um right of the inverter's output so that
+# the gate wire can pass down beside it
+set p sg13_lv_pmos
+foreach {name input} {MSSWITCHBASE EN MSSWITCH0 T0 MSSWITCH1 T1 MSSWITCH2 T2} {
+    mos $name $p [expr {[get MINV${input}P x1] + 0.55}] $yswitch
+}
+
+# Draw the units row by row, the tracks out past the last collector and VDD on to the ring
+set xtrackend [expr {max($xsinkright + 0.8, [strip MSSWITCH2 [last MSSWITCH2 1]] + 0.35)}]
+set dummies 0
+for {set row 0} {$row < 8} {incr row} {
+    set y [expr {$ysink + $row * $pitchy}]
+    for {set column 0} {$column < 6} {incr column} {
+        if {$column >= 1 && $column <= 4} {
+            set group [lindex $pattern $row [expr {$column - 1}]]
+            set name $prefix($group)_$next($group)
+            incr next($group)
+        } else {
+            set group D
+            set name DSTRIM_[incr dummies]
+        }
+        set size($name) $size(MSTRIM)
+        mos $name $p [expr {$xsink + $column * $pitchx}] $y
+        set unit($column,$row) $name
+        foreach index {0 1} {
+            set k [expr {$index == 1 ? 0 : $track($group)}]
+            set yt [expr {[get $name bottom] + 0.11 + $k * $tpitch}]
+            rect via1 [expr {[strip $name $index] - 0.1}] $yt [expr {[strip $name $index] + 0.1}] [expr {$yt + $tpitch - 0.3}]
+        }
+        if {$group eq "D"} {
+            set x [strip $name 1]
+            rect metal1 [expr {$x - 0.13}] [expr {$y + 0.07}] [expr {$x + 0.13}] [expr {[get $name bottom] + 0.1}]
+        }
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set yt [expr {[get $unit(0,$row) bottom] + 0.11 + $k * $tpitch}]
+        rect metal2 [expr {$xsink - 1.0}] $yt [expr {$k == 0 ? 195.7 : $xtrackend}] [expr {$yt + $tpitch - 0.3}]
+    }
+    set yt [expr {[get $unit(0,$row) bottom] + 0.11}]
+    via via2 195.5 [expr {$yt + ($tpitch - 0.3) / 2.0}] 0.3 [expr {$tpitch - 0.3}]
+    foreach xtap [list [expr {$xsink - 0.38}] [expr {$xsinkright + 0.6}]] {
+        rect via1 [expr {$xtap - 0.1}] $yt [expr {$xtap + 0.1}] [expr {$yt + $tpitch - 0.3}]
+    }
+
+    # Join the row's gate bars and drop a PFLAT pin between the middle columns
+    set ybar [expr {$y + 0.15}]
+    rect metal1 [strip $unit(1,$row) 0] [expr {$ybar - 0.08}] [strip $unit(4,$row) end] [expr {$ybar + 0.08}]
+    set xpflatsink [expr {([strip $unit(2,$row) end] + [strip $unit(3,$row) 0]) / 2.0}]
+    set ypflatsink [gatepin $unit(2,$row) $xpflatsink]
+    via via2 $xpflatsink $ypflatsink
+    if {$row == 0} {set ypflat1 $ypflatsink}
+}
+set ytop [expr {$ysink + 8 * $pitchy - 2.0}]
+
+# Run PFLAT up through the array and across on Metal4 to the right edge
+set yedge(PFLAT) $ypflatsink
+vline metal3 $xpflatsink $ypflat1 $yedge(PFLAT)
+via via3 $xpflatsink $yedge(PFLAT) 0.4 0.4
+hline metal4 $yedge(PFLAT) $xpflatsink $xedge(PFLAT) 0.25
+via via3 $xedge(PFLAT) $yedge(PFLAT) 0.4 0.4
+
+# Tap the array on both sides through its VDD tracks
+foreach xtap [list [expr {$xsink - 0.38}] [expr {$xsinkright + 0.6}]] {
+    tap nsc [expr {$xtap - 0.18}] [expr {$ysink + 0.5}] [expr {$xtap + 0.18}] $ytop
+}
+
+# Run each group's collector up over the array to its switch source (SBASE, SGROUP0 to SGROUP2)
+# The base collector takes the switch's second source strip from the right, clear of PFLAT.
+set k 1
+foreach name {MSSWITCHBASE MSSWITCH0 MSSWITCH1 MSSWITCH2} {
+    set x [strip $name [expr {[last $name 1] - ($name eq "MSSWITCHBASE" ? 2 : 0)}]]
+    for {set row 0} {$row < 8} {incr row} {
+        set yt [expr {[get $unit(0,$row) bottom] + 0.11 + $k * $tpitch}]
+        via via2 $x [expr {$yt + ($tpitch - 0.3) / 2.0}] 0.3 [expr {$tpitch - 0.3}]
+        if {$row == 0} {set ybottom $yt}
+    }
+    vline metal3 $x $ybottom [lift $x [strap $name 1 low]]
+    incr k
+}
+
+# Hang each switch gate from its inverter's output on Metal3 beside the switch (ENB, T0B to T2B)
+foreach {name input} {MSSWITCHBASE EN MSSWITCH0 T0 MSSWITCH1 T1 MSSWITCH2 T2} {
+    set x [strip MINV${input}N 0]
+    set y [expr {[get $name y1] + 0.15}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.08}] [strip $name 0] [expr {$y + 0.08}]
+    set y [gatepin $name $x]
+    via via2 $x $y
+    vline metal3 $x $y [get MINV${input}N bottom]
+}
+
+# Join the switch drains and take them to the right edge (VB3R)
+foreach name {MSSWITCHBASE MSSWITCH0 MSSWITCH1 MSSWITCH2} {lassign [strap $name 0 high] y1 y2}
+rect metal2 [strip MSSWITCHBASE 0] $y1 [expr {$xedge(VB3R) + 0.2}] $y2
+set yedge(VB3R) [expr {($y1 + $y2) / 2.0}]
+via via2 $xedge(VB3R) $yedge(VB3R) 0.3 [expr {$y2 - $y1}]
+
+# Tap the switch row into a VDD rail out to the ring, in one NWell with the array
+set ytap [expr {[get MSSWITCHBASE y2] + 0.6}]
+tap nsc [get MSSWITCHBASE x1] $ytap [get MSSWITCH2 x2] [expr {$ytap + 0.36}]
+rect metal2 [get MSSWITCHBASE x1] [expr {$ytap - 0.1}] 196.0 [expr {$ytap + 0.46}]
+via via2 195.5 [expr {$ytap + 0.18}] 0.6 0.5
+for {set x [expr {[get MSSWITCHBASE x1] + 0.5}]} {$x < [get MSSWITCH2 x2] - 0.3} {set x [expr {$x + 2.0}]} {
+    rect via1 [expr {$x - 0.1}] [expr {$ytap + 0.03}] [expr {$x + 0.1}] [expr {$ytap + 0.33}]
+}
+rect nwell [expr {$xsink - 1.2}] [expr {$ysink - 1.0}] [expr {max($xsinkright + 1.4, [get MSSWITCH2 x2] + 0.5)}] [expr {$ytap + 0.7}]
+
 
 # Place the NMOS feed row with RREF at its left, the cascodes over their feeds, the two PMOS mirror
 # rows, and the flat reference's NMOS over the second row
@@ -881,8 +1053,7 @@ mos MSOURCEB1 $p [expr {[get MPDIODE x2] + 1.0}] $ym1
 mos MSOURCEBUF $p 128.0 $ym2
 mos MSOURCEFLAT $p [expr {[get MSOURCEBUF x2] + 1.0}] $ym2
 mos MPFLATDIODE $p [expr {[get MSOURCEFLAT x2] + 1.0}] $ym2
-mos MSOURCEB3 $p [expr {[get MPFLATDIODE x2] + 1.0}] $ym2
-set xpflat [expr {([get MPFLATDIODE x2] + [get MSOURCEB3 x1]) / 2.0}]
+set xpflat [expr {[get MPFLATDIODE x2] + 0.5}]
 mos MFLATFOLLOWER $n [expr {$xpflat - 1.0}] $yflat
 mos MB3R $n [expr {[get MFLATFOLLOWER x2] + 1.5}] $yflat
 mos MFLATDIODE $n [expr {[get MB3R x2] + 1.5}] $yflat
@@ -964,7 +1135,7 @@ via via2 $xlink $ypbias2
 # The ties of both rows overlap over the rail, so a tie of the second row that lands within 0.8 um
 # of one of the first is bridged to it there. Apart, the two would break M3.b.
 set below {}
-foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEFLAT MPFLATDIODE MSOURCEB3}] {
+foreach {row names} [list $ym1 {MPDIODE MSOURCEB1} $ym2 {MSOURCEBUF MSOURCEFLAT MPFLATDIODE}] {
     set first [lindex $names 0]
     set last [lindex $names end]
     set ytap [expr {max([get $first y2], [get $last y2]) + 0.6}]
@@ -1022,13 +1193,15 @@ lassign [strap MFLATDIODE 0 high] - y2
 hline metal2 $y [get RFLATTOP x] $x 0.3
 rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.3}] [expr {$x + 0.15}] $y
 
-# Run PFLAT from the MFLATFOLLOWER drain down between MPFLATDIODE and MSOURCEB3 to their gate line
+# Run PFLAT from the MFLATFOLLOWER drain down right of MPFLATDIODE to its gate line, and along that
+# line to the right edge and down to the sink trim
 diode MPFLATDIODE
 set y [gatepin MPFLATDIODE [strip MPFLATDIODE 0]]
-gatepin MSOURCEB3 [strip MSOURCEB3 0]
-hline metal2 $y [strip MPFLATDIODE 0] [strip MSOURCEB3 0] 0.15
+hline metal2 $y [strip MPFLATDIODE 0] $xedge(PFLAT) 0.15
 vline metal3 $xpflat $y [lift $xpflat [strap MFLATFOLLOWER 0 high]]
 via via2 $xpflat $y
+via via2 $xedge(PFLAT) $y
+vline metal3 $xedge(PFLAT) $yedge(PFLAT) $y
 
 # Take PFLAT back to the MSOURCEBUF gate on Metal4, over the PBIAS link and MSOURCEFLAT
 set x [strip MSOURCEBUF 0]
@@ -1045,15 +1218,18 @@ vline metal3 $x [lift $x [strap MFLATFOLLOWER 1 low]] $y
 hline metal2 $y $x [get RFLATBOTTOM x] 0.3
 via via2 $x $y
 
-# Run VB3R from the MSOURCEB3 drain up to the MB3R diode and across on Metal3 to the foot of RB3
-set x [strip MSOURCEB3 [last MSOURCEB3 0]]
+# Run VB3R from the MB3R diode across on Metal3 to the foot of RB3, and on under the VB3 line on
+# Metal2 to the right edge and down to the sink switches
+set x [strip MB3R [last MB3R 0]]
 lassign [strap MB3R 0 high] y1 y2
 set y [expr {($y1 + $y2) / 2.0}]
-vline metal3 $x [lift $x [strap MSOURCEB3 0 high]] $y
 via via2 $x $y 0.3 [expr {$y2 - $y1}]
 passive rppd RB3 188.5 [expr {$y - 0.33}]
 hline metal3 $y $x [get RB3 x]
 pad RB3 low
+hline metal2 $y [get RB3 x] $xedge(VB3R) 0.3
+via via2 $xedge(VB3R) $y 0.3 0.4
+vline metal3 $xedge(VB3R) $yedge(VB3R) $y
 
 # Run VB3 from the top of RB3 down to its rail and up to the CB3 top plate
 passive cap_cmim CB3 160 166

@@ -1,4 +1,4 @@
 * Trim code chosen at typical
 
 * Written by bench/trim_search.py (make trim) from the search at tt.
-.param trim_code=3
+.param trim_code=4

@@ -137,7 +137,7 @@ C {lab_pin.sym} 1250 230 0 1 {name=l52 lab=VSS}
 T {1 pF} 1230 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MG2R l=0.35u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l53 lab=VG2}
-C {lab_pin.sym} 1520 30 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 1520 30 0 1 {name=l54 lab=G2RSOURCE}
 C {lab_pin.sym} 1480 0 0 0 {name=l55 lab=VG2}
 C {lab_pin.sym} 1520 0 0 1 {name=l56 lab=VSS}
 T {M2 replica 1:1, 3.6 um2 for mismatch} 1480 45 0 0 0.2 0.2 {}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 3270 30 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 3230 0 0 0 {name=l101 lab=T2}
 C {lab_pin.sym} 3270 0 0 1 {name=l102 lab=VSS}
 T {static inverter} 3230 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSWITCHBASE l=0.13u w=42u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSWITCHBASE l=0.13u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l103 lab=BASE}
 C {lab_pin.sym} 20 1030 0 1 {name=l104 lab=VG2}
 C {lab_pin.sym} -20 1000 0 0 {name=l105 lab=ENB}
@@ -237,12 +237,12 @@ C {lab_pin.sym} 770 1030 0 1 {name=l116 lab=VG2}
 C {lab_pin.sym} 730 1000 0 0 {name=l117 lab=T2B}
 C {lab_pin.sym} 770 1000 0 1 {name=l118 lab=VDD}
 T {2u per unit, equal drop} 730 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MTRIMBASE[20:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MTRIMBASE[16:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l300 lab=VDD}
 C {lab_pin.sym} 20 1430 0 1 {name=l301 lab=BASE}
 C {lab_pin.sym} -20 1400 0 0 {name=l302 lab=PTRIM}
 C {lab_pin.sym} 20 1400 0 1 {name=l303 lab=VDD}
-T {21 base units, on with EN,
+T {17 base units, on with EN,
 about 19 uA each} -20 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MTRIM0[1:0] l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l304 lab=VDD}
@@ -265,18 +265,12 @@ C {lab_pin.sym} 880 1400 0 0 {name=l314 lab=PTRIM}
 C {lab_pin.sym} 920 1400 0 1 {name=l315 lab=VDD}
 T {bit 2, 8 units,
 about 19 uA each} 880 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=MSOURCEB3 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 -330 0 1 {name=l400 lab=VDD}
-C {lab_pin.sym} 1770 -270 0 1 {name=l401 lab=VB3R}
-C {lab_pin.sym} 1730 -300 0 0 {name=l402 lab=PFLAT}
-C {lab_pin.sym} 1770 -300 0 1 {name=l403 lab=VDD}
-T {58 uA from PFLAT, untrimmed} 1730 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -600 0 0 {name=MB3R l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -600 0 0 {name=MB3R l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 0 1 {name=l404 lab=VB3R}
 C {lab_pin.sym} 1770 -570 0 1 {name=l405 lab=VSS}
 C {lab_pin.sym} 1730 -600 0 0 {name=l406 lab=VB3R}
 C {lab_pin.sym} 1770 -600 0 1 {name=l407 lab=VSS}
-T {sink replica 1:8, low overdrive
+T {sink replica 1:2.5, low overdrive
 for headroom at source3} 1730 -555 0 0 0.2 0.2 {}
 T {temperature-flat sink reference} 980 -1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1000 0 0 {name=MSOURCEFLAT l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -316,3 +310,64 @@ C {sg13g2_pr/rppd.sym} 1400 -700 0 0 {name=RFLATBOTTOM w=0.5u l=13u model=rppd b
 C {lab_pin.sym} 1400 -730 0 1 {name=l538 lab=FLATSOURCE}
 C {lab_pin.sym} 1400 -670 0 1 {name=l539 lab=VSS}
 T {6.8 kohm, flat over temperature} 1380 -655 0 0 0.2 0.2 {}
+T {sink group switches} 1180 880 0 0 0.2 0.2 {}
+T {sink trim units from PFLAT, one vectored instance a group, each unit a separate device} 1180 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MSSWITCHBASE l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l601 lab=SBASE}
+C {lab_pin.sym} 1220 1030 0 1 {name=l602 lab=VB3R}
+C {lab_pin.sym} 1180 1000 0 0 {name=l603 lab=ENB}
+C {lab_pin.sym} 1220 1000 0 1 {name=l604 lab=VDD}
+T {1u per unit, equal drop} 1180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MSTRIMBASE[17:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l605 lab=VDD}
+C {lab_pin.sym} 1220 1430 0 1 {name=l606 lab=SBASE}
+C {lab_pin.sym} 1180 1400 0 0 {name=l607 lab=PFLAT}
+C {lab_pin.sym} 1220 1400 0 1 {name=l608 lab=VDD}
+T {18 base units, on with EN,
+about 7 uA each} 1180 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MSSWITCH0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l609 lab=SGROUP0}
+C {lab_pin.sym} 1520 1030 0 1 {name=l610 lab=VB3R}
+C {lab_pin.sym} 1480 1000 0 0 {name=l611 lab=T0B}
+C {lab_pin.sym} 1520 1000 0 1 {name=l612 lab=VDD}
+T {1u per unit, equal drop} 1480 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=MSTRIM0[1:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=l613 lab=VDD}
+C {lab_pin.sym} 1520 1430 0 1 {name=l614 lab=SGROUP0}
+C {lab_pin.sym} 1480 1400 0 0 {name=l615 lab=PFLAT}
+C {lab_pin.sym} 1520 1400 0 1 {name=l616 lab=VDD}
+T {bit 0, 2 units,
+about 7 uA each} 1480 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MSSWITCH1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l617 lab=SGROUP1}
+C {lab_pin.sym} 1820 1030 0 1 {name=l618 lab=VB3R}
+C {lab_pin.sym} 1780 1000 0 0 {name=l619 lab=T1B}
+C {lab_pin.sym} 1820 1000 0 1 {name=l620 lab=VDD}
+T {1u per unit, equal drop} 1780 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MSTRIM1[3:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 1 {name=l621 lab=VDD}
+C {lab_pin.sym} 1820 1430 0 1 {name=l622 lab=SGROUP1}
+C {lab_pin.sym} 1780 1400 0 0 {name=l623 lab=PFLAT}
+C {lab_pin.sym} 1820 1400 0 1 {name=l624 lab=VDD}
+T {bit 1, 4 units,
+about 7 uA each} 1780 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MSSWITCH2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l625 lab=SGROUP2}
+C {lab_pin.sym} 2120 1030 0 1 {name=l626 lab=VB3R}
+C {lab_pin.sym} 2080 1000 0 0 {name=l627 lab=T2B}
+C {lab_pin.sym} 2120 1000 0 1 {name=l628 lab=VDD}
+T {1u per unit, equal drop} 2080 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1400 0 0 {name=MSTRIM2[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1370 0 1 {name=l629 lab=VDD}
+C {lab_pin.sym} 2120 1430 0 1 {name=l630 lab=SGROUP2}
+C {lab_pin.sym} 2080 1400 0 0 {name=l631 lab=PFLAT}
+C {lab_pin.sym} 2120 1400 0 1 {name=l632 lab=VDD}
+T {bit 2, 8 units,
+about 7 uA each} 2080 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MOFF2R l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 1 {name=l633 lab=G2RSOURCE}
+C {lab_pin.sym} 1520 -270 0 1 {name=l634 lab=VSS}
+C {lab_pin.sym} 1480 -300 0 0 {name=l635 lab=EN}
+C {lab_pin.sym} 1520 -300 0 1 {name=l636 lab=VSS}
+T {twin of MOFF2, so that MG2R
+sees M2's source drop} 1480 -255 0 0 0.2 0.2 {}

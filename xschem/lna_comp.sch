@@ -59,22 +59,20 @@ C {lab_pin.sym} 1480 0 0 0 {name=l17 lab=VB3}
 C {lab_pin.sym} 1520 -30 0 1 {name=l18 lab=source3}
 C {lab_pin.sym} 1520 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l20 lab=VSS}
-T {8 times MB3R, 0.56 mA, flat
-over temperature, so M3's IM3
-rises at 105 C where M2's falls.
-Not trimmed, because M3's own
-IM3 falls as its current rises
-and would undo the trim} 1480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1750 0 0 0 {name=RD w=1e-6 l=54e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {2.5 times MB3R, 0.54 mA at code 4,
+trimmed with M2 and flat over
+temperature, so M3's IM3 rises
+at 105 C where M2's falls} 1480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1750 0 0 0 {name=RD w=1e-6 l=56e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 -30 0 1 {name=l21 lab=source3}
 C {lab_pin.sym} 1750 30 0 1 {name=l22 lab=inject}
-T {385 Ohm, drawn like RL2. Its corner
+T {400 Ohm, drawn like RL2. Its corner
 with CC2 near the band turns the
 injection to oppose the own IM3} 1730 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=9.3e-6 l=9.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l23 lab=inject}
 C {lab_pin.sym} 2000 30 0 1 {name=l24 lab=OUT}
-T {130 fF, injection strength} 1980 50 0 0 0.2 0.2 {}
+T {122 fF, injection strength} 1980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 200 0 0 {name=MOFF2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 200 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 770 170 0 1 {name=l31 lab=source2}

@@ -3,12 +3,10 @@
 This IP is a cascode low-noise amplifier with inductive source degeneration for a 2.3 to 2.4 GHz
 receiver, built from sg13_lv transistors on one 1.2 V supply. A post-IM3 compensator (M2, M3 and Rd)
 samples the LNA output, makes third-order terms of the opposite sign, and returns them to the output
-so that part of the LNA's own IM3 cancels. A 3-bit trim scales M2's bias replica by 0.75 + code/14,
-an enable pin switches the compensator off, a bias mirror takes a PTAT reference current, and a
-50 ohm source-follower buffer serves the S-parameter measurements. The trim spans less than the
-specification's plus or minus 25 % of the compensator current: from code 0 to code 7 that current
-rises by 1.33 times at tt and 1.31 at ss_cold, against 1.667, because M3's sink is not trimmed
-(open on signoff/pending). The technique is that of "Improving
+so that part of the LNA's own IM3 cancels. A 3-bit trim scales the bias replicas of M2 and of M3's
+sink together, so that the compensator current spans the specification's plus or minus 25 %. An
+enable pin switches the compensator off, a bias mirror takes a PTAT reference current, and a
+50 ohm source-follower buffer serves the S-parameter measurements. The technique is that of "Improving
 the Linearity of CMOS LNA Using the Post IM3 Compensator" (sections II and III).
 
 ## Block diagram
@@ -51,48 +49,46 @@ Every figure below comes from one run of `signoff run signoff/lna.toml` (the run
 the extracted lna_core (capacitances only) with the lna_buf netlist, over the five corners (tt; ss
 at 1.08 V and 105 C or -40 C; ff at 1.32 V and 105 C or -40 C, with the matching passive corners).
 signoff's own table calls this "on the schematic" because lna_buf has no layout. The worst value
-over the corners is given, with the corner where it fell. Code 3 was chosen at tt by `make trim` on
+over the corners is given, with the corner where it fell. Code 4 was chosen at tt by `make trim` on
 the extracted core, among the codes that keep the IM3 slope rule over the model's grid.
 Every figure uses the kit's MOSFET models in their default mode (rfmode 0). With the kit's RF mode
 (rfmode 1) S21 fails 10 dB at the slow corners and at ff_cold.
 
 | Row | Specification's limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| IIP3 at tt, compensator on | at least -7 dBm | +11.20 dBm | tt | met |
-| IIP3 at every corner, compensator on | at least -7 dBm | +4.83 dBm | ss_hot | met |
-| IIP3 rise, compensator on less off | at least 6 dB | 5.80 dB | tt | open: missed after four recorded attempts (5.86 dB at code 2) |
-| IIP3 at tt (stretch) | at least +3 dBm | +11.20 dBm | tt | met |
-| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.61 dB | ss_cold | met |
-| S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB | ss_cold | met |
-| NF at 2.35 GHz | at most 5 dB | 3.44 dB | ss_hot | met |
-| Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 193 | ff_hot | met |
+| IIP3 at tt, compensator on | at least -7 dBm | +11.21 dBm | tt | met |
+| IIP3 at every corner, compensator on | at least -7 dBm | +4.77 dBm | ss_hot | met |
+| IIP3 rise, compensator on less off | at least 6 dB | 5.87 dB | tt | open: missed after four recorded attempts |
+| IIP3 at tt (stretch) | at least +3 dBm | +11.21 dBm | tt | met |
+| S21, 2.3 to 2.4 GHz | at least 10 dB | 10.73 dB | ss_cold | met |
+| S11, 2.3 to 2.4 GHz | at most -6 dB | -14.76 dB | ss_cold | met |
+| NF at 2.35 GHz | at most 5 dB | 3.43 dB | ss_hot | met |
+| Rollett K, 0.1 to 10 GHz, both EN states, every code | above 1 | 191 | ff_hot | met |
 | b, 0.1 to 10 GHz, both EN states, every code | above 0 | 0.209 | ff_hot | met |
-| Supply power at tt | at most 20 mW | 18.52 mW | tt | met |
-| Ring-down time constant, on over off | at most 1.5 | 0.967 | ff_cold | met |
-| Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0170 | tt | met |
-| M2 threshold, sigma, 30 samples | reported | 2.06 mV | tt | reported |
-| Headroom over the -24 dBm swing (own row) | at least 50 mV | 55.4 mV | ss_hot | met |
-| M2's overdrive at the trough (own row) | at least 50 mV | 93.7 mV | ss_cold | met |
-| IM3 slope, compensator off (own row) | at most 3.05 | 3.032 | ff_hot | met |
-| Product split, compensator off (own row) | at most 2 dB | 2.40 dB | ff_cold | open |
-| Gain lost to the compensator (own row) | at most 1.5 dB | 0.42 dB | ss_cold | met |
+| Supply power at tt | at most 20 mW | 18.57 mW | tt | met |
+| Ring-down time constant, on over off | at most 1.5 | 0.976 | ss_hot | met |
+| Compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0174 | tt | met |
+| M2 threshold, sigma, 30 samples | reported | 1.93 mV | tt | reported |
+| Headroom over the -24 dBm swing (own row) | at least 50 mV | 53.4 mV | ss_hot | met |
+| M2's overdrive at the trough (own row) | at least 50 mV | 71.7 mV | ss_cold | met |
+| IM3 slope, compensator off (own row) | at most 3.05 | 3.033 | ff_hot | met |
+| Product split, compensator off (own row) | at most 2 dB | 2.47 dB | ff_cold | open |
+| Gain lost to the compensator (own row) | at most 1.5 dB | 0.38 dB | ss_cold | met |
 | Least S11 and greatest S21 at tt (own rows) | 2.25 to 2.45 GHz | 2.34 and 2.27 GHz | tt | met |
-| Model against transistors, compensator on and off | within 3 dB | 0.56 dB | ss_cold | met |
-| Model IIP3 at code 3 over the supply and temperature grid | at least -7 dBm | +4.76 dBm | ss | met |
-| Trim span, compensator current at code 7 over code 0 (own row, lna_core) | at least 1.62, for the specification's plus or minus 25 % | 1.306 | ss_cold | open: only M2's replica is trimmed |
+| Model against transistors, compensator on and off | within 3 dB | 1.05 dB | ss_cold | met |
+| Model IIP3 at code 4 over the supply and temperature grid | at least -7 dBm | +4.69 dBm | ss | met |
+| Trim span, compensator current at code 7 over code 0 (own row, lna_core) | 1.62 to 1.71, for the specification's plus or minus 25 % | 1.6336 and 1.6830 | ss_hot and ss_cold | met |
 
 The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. That list
-also holds one finding of the project's own: at tt and -40 C the transistors' upper IM3 product
-leaves the slope window with code 3 at 1.08 V (and with every code but 0 there), and at 1.2 V it
-fails on the window's edge, while IIP3 there stays near
-+8.5 dBm and the model does not show it (doc/datasheet.md, under the grid). The noise
+also holds one finding of the project's own: at tt, 1.08 V and -40 C the transistors' upper IM3
+product leaves the slope window with code 4 (4.10), while IIP3 there stays near +8.4 dBm and the
+model does not show it (doc/datasheet.md, under the grid). The noise
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its
-extraction and the ratio of its compensator current at code 7 to code 0) and ends SIGNOFF OPEN: that
-ratio misses its bound (the table's last row), and the planted fault that it should catch is pending
-with it, while LVS catches the same fault.
+extraction and the ratio of its compensator current at code 7 to code 0, with the planted fault that
+the ratio and LVS must catch) and ends SIGNOFF PASS.
 doc/datasheet.md gives every figure at tt and at its worst corner, and doc/crossings.md the same
-benches at the crossings of the ranges.
+benches at the crossings of the ranges, run on the design before the sink was trimmed.
 
 ## Getting started
 

@@ -8,9 +8,10 @@ and set the passives against the transistors. Every figure on this page comes fr
 signoff sim bench/crossings.toml iip3 sparam noise power stab headroom -j 4
 ```
 
-on the extracted lna_core (capacitances only) with the lna_buf netlist, trim code 2, on the design of
-this commit (bench/crossings.toml, the same benches as `make crossings`). The run took 34 minutes on
-8 shared cores. CI does not run it.
+on the extracted lna_core (capacitances only) with the lna_buf netlist, trim code 2, on the design
+before the sink was trimmed (commit 4bbd639; bench/crossings.toml, the same benches as `make
+crossings`). It has not been rerun on the circuit as built, whose trim also scales the sink and takes
+code 4. The run took 34 minutes on 8 shared cores. CI does not run it.
 
 | Crossing | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|

@@ -40,15 +40,15 @@ current comes from IREF, so the core has no self-biased loop and needs no start-
 
 With EN high the compensator is on. With EN low, M2's source is opened, the gates of M2 and of M3's sink
 are pulled to VSS and M3's source is held at VDD, so that M3 has no gate drive whatever the swing on
-OUT. The supply current at tt then falls from 15.43 mA (code 3) to 13.75 mA (schematic, from the
-trim_currents run named under Trim).
+OUT. The supply current at tt then falls from 15.48 mA (code 4) to 13.75 mA (schematic, from the
+trim_currents run named under Trim, and an operating point with EN low).
 
-The trim scales the current of M2's bias replica as I_nom (0.75 + code/14), and M2 follows it. The sink
-of the follower M3 is not trimmed, so the trim spans less than the specification's plus or minus 25 %
-of the compensator current (see Trim). You
-set T2..T0 to the code in netlist/trim_code.spice (code 3), which `make trim` chose at tt on the
-extracted core, and the same code must hold over the whole supply and temperature range. The
-testbenches drive EN and T2..T0 through 1 kohm.
+The trim scales the bias replicas of M2 and of M3's sink with the same code, and M2 and the sink
+follow them. From code 0 to code 7 the compensator current grows by 1.63 to 1.68 over the corners,
+against the specification's 1.667 for plus or minus 25 % (see Trim). You set T2..T0 to the code in
+netlist/trim_code.spice (code 4), which `make trim` chose at tt on the extracted core, and the same
+code must hold over the whole supply and temperature range. The testbenches drive EN and T2..T0
+through 1 kohm.
 
 ## Results
 
@@ -67,80 +67,79 @@ therefore calls these runs "on the schematic", and this page gives their source 
 | ff_hot | ff | 1.32 V | 105 C | best case |
 
 `make test` runs `signoff run` on signoff/lna.toml and on signoff/lna_core.toml, and the Run column
-names the configuration. The figures come from the `make test` of `.ci/run` in a clean clone of
-commit 4257ce2, whose circuits and benches are those described here. The first fifteen rows are the
-specification's, and the rest are the project's own.
+names the configuration. The figures come from one `signoff run` of each configuration on the circuit
+and benches of this commit, with code 4. The first fifteen rows are the specification's, and the rest
+are the project's own.
 
 | Row | Limit | Worst (corner) | tt | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| `iip3_typ`, IIP3 at tt, compensator on | at least -7 dBm at tt | +11.20 dBm (tt) | +11.20 dBm | extracted layout | make test (lna.toml) | met |
-| `iip3`, IIP3 at every corner, compensator on | at least -7 dBm | +4.83 dBm (ss_hot) | +11.20 dBm | extracted layout | make test (lna.toml) | met |
-| `iip3_rise`, IIP3 on less off | at least 6 dB at tt | 5.80 dB (tt) | 5.80 dB | extracted layout | make test (lna.toml) | unmet |
-| `iip3_stretch`, IIP3 at tt | at least +3 dBm at tt (stretch) | +11.20 dBm (tt) | +11.20 dBm | extracted layout | make test (lna.toml) | met |
-| `s21`, least S21, 2.3 to 2.4 GHz | at least 10 dB | 10.61 dB (ss_cold) | 11.68 dB | extracted layout | make test (lna.toml) | met |
-| `s11`, greatest S11, 2.3 to 2.4 GHz | at most -6 dB | -14.77 dB (ss_cold) | -22.00 dB | extracted layout | make test (lna.toml) | met |
-| `nf`, NF at 2.35 GHz, source at 290 K | at most 5 dB | 3.44 dB (ss_hot) | 2.62 dB | extracted layout | make test (lna.toml) | met |
-| `rollett_k`, least K, 0.1 to 10 GHz, both EN states, every code | above 1 | 193 (ff_hot) | 212 | extracted layout | make test (lna.toml) | met |
+| `iip3_typ`, IIP3 at tt, compensator on | at least -7 dBm at tt | +11.21 dBm (tt) | +11.21 dBm | extracted layout | make test (lna.toml) | met |
+| `iip3`, IIP3 at every corner, compensator on | at least -7 dBm | +4.77 dBm (ss_hot) | +11.21 dBm | extracted layout | make test (lna.toml) | met |
+| `iip3_rise`, IIP3 on less off | at least 6 dB at tt | 5.87 dB (tt) | 5.87 dB | extracted layout | make test (lna.toml) | unmet |
+| `iip3_stretch`, IIP3 at tt | at least +3 dBm at tt (stretch) | +11.21 dBm (tt) | +11.21 dBm | extracted layout | make test (lna.toml) | met |
+| `s21`, least S21, 2.3 to 2.4 GHz | at least 10 dB | 10.73 dB (ss_cold) | 11.78 dB | extracted layout | make test (lna.toml) | met |
+| `s11`, greatest S11, 2.3 to 2.4 GHz | at most -6 dB | -14.76 dB (ss_cold) | -21.96 dB | extracted layout | make test (lna.toml) | met |
+| `nf`, NF at 2.35 GHz, source at 290 K | at most 5 dB | 3.43 dB (ss_hot) | 2.61 dB | extracted layout | make test (lna.toml) | met |
+| `rollett_k`, least K, 0.1 to 10 GHz, both EN states, every code | above 1 | 191 (ff_hot) | 209 | extracted layout | make test (lna.toml) | met |
 | `rollett_b`, least b, same sweep | above 0 | 0.209 (ff_hot) | 0.262 | extracted layout | make test (lna.toml) | met |
-| `power`, supply power with IREF | at most 20 mW at tt | 18.52 mW (tt) | 18.52 mW | extracted layout | make test (lna.toml) | met |
-| `stability`, ring-down time constant, on over off, codes 0, 3 and 7 | at most 1.5 | 0.967 (ff_cold) | 0.950 | extracted layout | make test (lna.toml) | met |
-| `trim_cover`, compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0170 (tt) | 0.0170 | extracted layout | make test (lna.toml) | met |
-| `vth_m2`, M2 threshold, sigma, 30 samples | reported | 2.06 mV (tt) | 2.06 mV | extracted layout | make test (lna.toml) | reported |
-| `model_match`, model against transistor IIP3, compensator on at code 3 and off | within 3 dB | 0.56 dB (ss_cold) | 0.35 dB | model against extracted layout | make test (lna.toml) | met |
-| `model_grid`, least model IIP3 at code 3 over 1.08 to 1.32 V and -40 to 105 C | at least -7 dBm | +4.76 dBm (ss_cold and ss_hot) | +5.15 dBm | model | make test (lna.toml) | met |
-| `headroom`, least Vds less Vdsat over the -24 dBm swing, codes 0 and 7 | at least 50 mV | 55.4 mV (ss_hot) | 196.6 mV | extracted layout | make test (lna.toml) | met |
-| `m2_trough`, M2's overdrive at the trough of the swing | at least 50 mV | 93.7 mV (ss_cold) | 151.6 mV | extracted layout | make test (lna.toml) | met |
-| `slope_off`, steepest IM3 slope, compensator off | at most 3.05 | 3.032 (ff_hot) | 3.022 | extracted layout | make test (lna.toml) | met |
-| `im3_split`, 2.2 against 2.5 GHz product, compensator off | at most 2 dB | 2.40 dB (ff_cold) | 1.61 dB | extracted layout | make test (lna.toml) | unmet |
-| `gain_loss`, gain at OUT lost to the compensator | at most 1.5 dB | 0.42 dB (ss_cold) | 0.36 dB | extracted layout | make test (lna.toml) | met |
+| `power`, supply power with IREF | at most 20 mW at tt | 18.57 mW (tt) | 18.57 mW | extracted layout | make test (lna.toml) | met |
+| `stability`, ring-down time constant, on over off, codes 0, 4 and 7 | at most 1.5 | 0.976 (ss_hot) | 0.961 | extracted layout | make test (lna.toml) | met |
+| `trim_cover`, compensator current, sigma over mean, 30 samples | at most 0.0833 | 0.0174 (tt) | 0.0174 | extracted layout | make test (lna.toml) | met |
+| `vth_m2`, M2 threshold, sigma, 30 samples | reported | 1.93 mV (tt) | 1.93 mV | extracted layout | make test (lna.toml) | reported |
+| `model_match`, model against transistor IIP3, compensator on at code 4 and off | within 3 dB | 1.05 dB (ss_cold) | 0.35 dB | model against extracted layout | make test (lna.toml) | met |
+| `model_grid`, least model IIP3 at code 4 over 1.08 to 1.32 V and -40 to 105 C | at least -7 dBm | +4.69 dBm (ss_cold and ss_hot) | +5.04 dBm | model | make test (lna.toml) | met |
+| `headroom`, least Vds less Vdsat over the -24 dBm swing, codes 0 and 7 | at least 50 mV | 53.4 mV (ss_hot) | 194.4 mV | extracted layout | make test (lna.toml) | met |
+| `m2_trough`, M2's overdrive at the trough of the swing | at least 50 mV | 71.7 mV (ss_cold) | 124.6 mV | extracted layout | make test (lna.toml) | met |
+| `slope_off`, steepest IM3 slope, compensator off | at most 3.05 | 3.033 (ff_hot) | 3.022 | extracted layout | make test (lna.toml) | met |
+| `im3_split`, 2.2 against 2.5 GHz product, compensator off | at most 2 dB | 2.47 dB (ff_cold) | 1.66 dB | extracted layout | make test (lna.toml) | unmet |
+| `gain_loss`, gain at OUT lost to the compensator | at most 1.5 dB | 0.38 dB (ss_cold) | 0.34 dB | extracted layout | make test (lna.toml) | met |
 | `s11_centre`, frequency of the least S11 | 2.25 to 2.45 GHz at tt | 2.34 GHz (tt) | 2.34 GHz | extracted layout | make test (lna.toml) | met |
 | `s21_centre`, frequency of the greatest S21 | 2.25 to 2.45 GHz at tt | 2.27 GHz (tt) | 2.27 GHz | extracted layout | make test (lna.toml) | met |
-| `icomp_ratio`, compensator current, code 7 over code 0 | 1.62 to 1.71, the specification's plus or minus 25 % | 1.3057 (ss_cold) and 1.3530 (ff_hot) | 1.3277 | extracted layout | make test (lna_core.toml) | unmet |
+| `icomp_ratio`, compensator current, code 7 over code 0 | 1.62 to 1.71, the specification's plus or minus 25 % | 1.6336 (ss_hot) and 1.6830 (ss_cold) | 1.6713 | extracted layout | make test (lna_core.toml) | met |
 
 The noise figure is taken at OUT with the buffer and the mixer load attached, and S21 is taken at RFOUT
 through the buffer. The power includes the reference current.
 
 Two rows of the lna.toml run are open, and they stand in signoff/pending, so its last line reads
-SIGNOFF OPEN. The lna_core.toml run also ends SIGNOFF OPEN: its icomp_ratio row and the planted
-fault that the row should catch stand in signoff/pending.
+SIGNOFF OPEN. The lna_core.toml run ends SIGNOFF PASS.
 
-- `iip3_rise` is unmet. It reads 5.80 dB at tt with code 3, and its best figure was 5.86 dB with code 2
-  (extracted layout), against 6 dB. The injected products lie about 30 degrees apart against the
-  amplifier's own, which caps the rise near 5.7 to 5.9 dB. Four attempts are recorded in
-  doc/failures.md.
-- `im3_split` is unmet at the fast corners. Its best figures are 2.40 dB at ff_cold and 2.18 dB at
-  ff_hot against 2 dB, because the buffer's own IM3 parts the two products there.
+- `iip3_rise` is unmet. It reads 5.87 dB at tt with code 4, against 6 dB (extracted layout). The
+  injected products lie about 30 degrees apart against the amplifier's own, which caps the rise near
+  5.7 to 5.9 dB. Four attempts are recorded in doc/failures.md.
+- `im3_split` is unmet at the fast corners. It reads 2.47 dB at ff_cold and 2.23 dB at ff_hot
+  against 2 dB, because the buffer's own IM3 parts the two products there.
 
 The model rows compare the Verilog-A model, fitted in the same run to the extracted core at each
-corner, with the transistors. At each corner the model bench fits the compensator-on state at code 3
-and the off state, checks the model's gain at OUT (within 0.011 dB and 0.05 degrees at every corner),
+corner, with the transistors. At each corner the model bench fits the compensator-on state at code 4
+and the off state, checks the model's gain at OUT (within 0.012 dB and 0.05 degrees at every corner),
 and runs the same two-tone bench on both.
 
 | Corner | Model IIP3 on | Transistors on | Model IIP3 off | Transistors off | Worse difference |
 |---|---|---|---|---|---|
-| tt | +10.93 dBm | +11.20 dBm | +5.05 dBm | +5.40 dBm | 0.35 dB |
-| ss_hot | +4.76 dBm | +4.83 dBm | +3.52 dBm | +3.73 dBm | 0.20 dB |
-| ss_cold | +9.96 dBm | +9.40 dBm | +4.56 dBm | +4.96 dBm | 0.56 dB |
-| ff_cold | +9.27 dBm | +8.78 dBm | +6.33 dBm | +6.80 dBm | 0.49 dB |
-| ff_hot | +8.70 dBm | +8.67 dBm | +5.81 dBm | +5.84 dBm | 0.04 dB |
+| tt | +10.88 dBm | +11.21 dBm | +4.99 dBm | +5.34 dBm | 0.35 dB |
+| ss_hot | +4.69 dBm | +4.77 dBm | +3.48 dBm | +3.68 dBm | 0.21 dB |
+| ss_cold | +9.86 dBm | +8.81 dBm | +4.49 dBm | +4.89 dBm | 1.05 dB |
+| ff_cold | +9.46 dBm | +8.96 dBm | +6.27 dBm | +6.74 dBm | 0.50 dB |
+| ff_hot | +8.40 dBm | +8.38 dBm | +5.76 dBm | +5.79 dBm | 0.03 dB |
 
-IIP3 by corner, with the compensator on and off at code 3, from the same lna.toml run on the extracted
+IIP3 by corner, with the compensator on and off at code 4, from the same lna.toml run on the extracted
 layout:
 
 | Corner | IIP3 on | IIP3 off | IM3 slope on |
 |---|---|---|---|
-| tt | +11.20 dBm | +5.40 dBm | 3.01 |
-| ss_hot | +4.83 dBm | +3.73 dBm | 3.03 |
-| ss_cold | +9.40 dBm | +4.96 dBm | 3.19 |
-| ff_cold | +8.78 dBm | +6.80 dBm | 3.14 |
-| ff_hot | +8.67 dBm | +5.84 dBm | 3.02 |
+| tt | +11.21 dBm | +5.34 dBm | 2.99 |
+| ss_hot | +4.77 dBm | +3.68 dBm | 3.03 |
+| ss_cold | +8.81 dBm | +4.89 dBm | 3.27 |
+| ff_cold | +8.96 dBm | +6.74 dBm | 3.13 |
+| ff_hot | +8.38 dBm | +5.79 dBm | 3.03 |
 
 The same benches at the six crossings of the supply, temperature and passive ranges are given in
-doc/crossings.md, and every row holds there.
+doc/crossings.md, and every row held there on the design before the sink was trimmed; they have not
+been rerun since.
 
 ![S-parameters](img/s_parameters.png)
 
-S21 and S11 at code 3 with EN high, tt bold and the other four corners thin, drawn from the Touchstone
+S21 and S11 at code 4 with EN high, tt bold and the other four corners thin, drawn from the Touchstone
 files of the sparam runs of `signoff run signoff/lna.toml` in `make test` (extracted layout, five
 corners), the run that gives the table.
 
@@ -152,58 +151,62 @@ layout). The bench computes one frequency, so no curve over the band is given.
 ![Two-tone spectrum](img/two_tone_spectrum.png)
 
 V(OUT) with two tones of -24 dBm at 2.3 and 2.4 GHz, compensator off and on, from the iip3 run at tt of
-the same `signoff run` (extracted layout). The products at 2.2 and 2.5 GHz fall by 10.37 and 12.90 dB.
+the same `signoff run` (extracted layout). The products at 2.2 and 2.5 GHz fall by 10.47 and 12.80 dB.
 
 ## Trim
 
-The table gives the currents at tt against code from
+The code scales both replicas of the compensator together. M2's replica MG2R sums 17 + 2 code units
+of 8/1 um from PTRIM, and the sink replica MB3R sums 18 + 2 code units of 3/1 um from PFLAT, and M2
+and M3's sink follow them. The table gives the currents at tt against code from
 `signoff sim signoff/lna.toml trim_currents --corner tt --schematic` (schematic, since the bench names
-devices). The compensator current is the rise of the supply current over its EN-low value of 13.75 mA.
+devices). The compensator current is the rise of the supply current over its EN-low value at code 0,
+13.69 mA, as in the trim_span bench.
 
-| Code | T2 T1 T0 | Scale, 0.75 + code/14 | M2 (uA) | Supply (mA) | Compensator current (mA) |
-|---|---|---|---|---|---|
-| 0 | 0 0 0 | 0.750 | 420 | 15.22 | 1.47 |
-| 1 | 0 0 1 | 0.821 | 455 | 15.29 | 1.54 |
-| 2 | 0 1 0 | 0.893 | 490 | 15.36 | 1.61 |
-| 3 | 0 1 1 | 0.964 | 524 | 15.43 | 1.68 |
-| 4 | 1 0 0 | 1.036 | 558 | 15.50 | 1.75 |
-| 5 | 1 0 1 | 1.107 | 591 | 15.57 | 1.82 |
-| 6 | 1 1 0 | 1.179 | 625 | 15.64 | 1.89 |
-| 7 | 1 1 1 | 1.250 | 658 | 15.71 | 1.96 |
+| Code | T2 T1 T0 | M2 units | Sink units | M2 (uA) | Sink (uA) | Supply (mA) | Compensator current (mA) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 0 0 | 17 | 18 | 362 | 402 | 14.98 | 1.29 |
+| 1 | 0 0 1 | 19 | 20 | 400 | 438 | 15.10 | 1.42 |
+| 2 | 0 1 0 | 21 | 22 | 437 | 474 | 15.23 | 1.54 |
+| 3 | 0 1 1 | 23 | 24 | 475 | 510 | 15.35 | 1.67 |
+| 4 | 1 0 0 | 25 | 26 | 512 | 544 | 15.48 | 1.79 |
+| 5 | 1 0 1 | 27 | 28 | 548 | 579 | 15.60 | 1.91 |
+| 6 | 1 1 0 | 29 | 30 | 585 | 613 | 15.72 | 2.03 |
+| 7 | 1 1 1 | 31 | 32 | 621 | 647 | 15.84 | 2.16 |
 
-The scale is that of M2's bias replica MG2R, the only trimmed current. The trim spans less than the
-specification's plus or minus 25 % of the compensator current, which would be 1.667 from code 0 to
-code 7. On the extracted core that ratio is 1.328 at tt and 1.306 at ss_cold, the least of the five
-corners (1.353 at ff_hot), from `signoff run signoff/lna_core.toml` (trim_span), and the schematic
-table above gives 1.33. M3's sink is not trimmed and carries about 0.58 mA at every code, and M2
-spans 1.57 rather than its replica's 1.66. The row is open on signoff/pending.
+From code 0 to code 7 the compensator current grows by 1.671 at tt, and by 1.634 (ss_hot) to 1.683
+(ss_cold) over the corners, on the extracted core from `signoff run signoff/lna_core.toml`
+(trim_span), against the specification's 1.667 for plus or minus 25 %. The schematic table above
+gives 1.67.
 
-One code step moves the compensator current by 69 uA, which is 3.8 % of its value at code 5. Mismatch
-moves that current by 1.70 % (one sigma of 30 samples at tt and code 5, extracted layout, make test),
-so three sigma is 5.1 % and takes 1.3 code steps. The trim must therefore reach two codes on either
-side of the chosen one, and code 3 leaves three codes below it and four above.
+One code step moves the compensator current by 124 uA, which is 6.5 % of its value at code 5.
+Mismatch moves that current by 1.74 % (one sigma of 30 samples at tt and code 5, extracted layout,
+the lna.toml run of the Results), so three sigma is 5.2 % and takes 0.8 code steps. The trim must
+therefore reach one code on either side of the chosen one, and code 4 leaves four codes below it and
+three above.
 
 `make mismatch-iip3` fits the model to each of the 30 fixed-seed samples of the mismatch bench at
 every code, carrying each device's drawn threshold and current factor and each resistor's drawn value
-into its fit, into doc/mismatch_iip3.csv (model, fitted to the extracted core at tt).
+into its fit, into doc/mismatch_iip3.csv (model, fitted to the extracted core at tt). That record and
+the table below are from the circuit before the sink was trimmed (commit 4bbd639, code 3). They have
+not been rerun on the circuit as built, because the record takes longer than this change allowed.
 
-| Mismatch carried to IIP3, 30 samples at tt | Figure |
+| Mismatch carried to IIP3, 30 samples at tt, circuit before the sink trim | Figure |
 |---|---|
 | IIP3 at code 3, least, mean and sigma | +10.60 dBm, +10.90 dBm, 0.13 dB |
 | Best code of each sample | 0 (3 samples), 1 (5), 2 (7), 3 (6), 4 (7), 5 (2) |
 | Most that a sample gains from its best code over code 3 | 0.30 dB |
 
-IIP3 changes by at most 0.93 dB over the 8 codes in any sample, so a sample's best code is a weak optimum. Every
-sample's best code lies inside the range, and none needs a code above 5, so the trim covers the
-mismatch with room on both sides.
+On that circuit IIP3 changed by at most 0.93 dB over the 8 codes in any sample, and every sample's
+best code lay inside the range.
 
 ![Mismatch carried to IIP3](img/mismatch_iip3.png)
 
 ![IIP3 against trim code](img/trim_iip3.png)
 
-IIP3 against code at tt, from doc/trim_search.csv (`make trim`, extracted layout), with a cross on each rejected code. Every code keeps
-both IM3 slopes within 2.7 to 3.3 at tt. Code 2 gives the highest IIP3 there, but only codes 3 and 7
-keep the slope rule over the model's grid (the grid_clear column), so the search takes code 3.
+IIP3 against code at tt, from doc/trim_search.csv (`make trim`, extracted layout), with a cross on each
+rejected code. Code 3 gives the highest IIP3 there, but it breaks the slope rule over the model's grid
+(the grid_clear column), as do codes 5 to 7, and code 0 leaves the slope window at tt, so the search
+takes code 4.
 
 ## IIP3 over the supply and temperature grid
 
@@ -218,55 +221,53 @@ model's gain at OUT within 0.1 dB and 2 degrees of the transistors before its tw
 each process corner, into doc/iip3_map.csv (model, fitted to the extracted core). The grid replaces
 a corner's supply and temperature, so ss_cold and ss_hot give the same map, as do ff_cold and ff_hot.
 
-| Process | Least IIP3 at code 3 | Where | IM3 slopes at code 3 | Codes that keep the slope rule everywhere |
+| Process | Least IIP3 at code 4 | Where | IM3 slopes at code 4 | Codes that keep the slope rule everywhere |
 |---|---|---|---|---|
-| tt | +5.15 dBm | 1.08 V, 105 C | 2.92 to 3.36 | 3 and 7 |
-| ss | +4.76 dBm | 1.08 V, 105 C | 2.87 to 3.17 | all |
-| ff | +5.14 dBm | 1.08 V, 105 C | 2.94 to 3.13 | all |
+| tt | +5.04 dBm | 1.08 V, 105 C | 2.97 to 3.35 | 0, 1, 2 and 4 |
+| ss | +4.69 dBm | 1.08 V, 105 C | 2.84 to 3.17 | 1 to 7 |
+| ff | +5.00 dBm | 1.08 V, 105 C | 2.92 to 3.07 | 1 to 7 |
 
-Every code gives at least +4.67 dBm at every point of every process, so IIP3 itself holds the
+Every code gives at least +4.46 dBm at every point of every process, so IIP3 itself holds the
 specification's -7 dBm over the grid with any code. What narrows the choice is the upper product
-(2.5 GHz) at tt and -40 C. With the compensator on it is partly cancelled there, and its slope between
--30 and -24 dBm leaves 2.5 to 3.5 for codes 2, 4, 5 and 6 at 1.08 V and for codes 0 and 1 at 1.2 V on
-the model. The trim search therefore takes the best code at tt among those that keep the slope rule
-over the model's grid, which is code 3.
+(2.5 GHz) at tt and -40 C. With the compensator on it is partly cancelled there, and on the model its
+slope between -30 and -24 dBm leaves 2.5 to 3.5 for codes 3 and 5 at 1.08 V, for codes 5, 6 and 7 at
+1.2 V and for code 7 at 1.32 V. Code 0 leaves the window at the ss and ff grids (1.08 V). The trim
+search therefore takes the best code at tt among those that keep the slope rule over the model's
+grid, which is code 4.
 
 ![IIP3 against trim code over the grid](img/iip3_map.png)
 
 IIP3 against code at 1.2 V, one line per temperature, from doc/iip3_map.csv (`make map`, model). A
 cross marks a point whose IM3 slope lies outside the window.
 
-Note that the model places the upper product's partial null at tt, 1.08 V and -40 C about two codes
-away from where the transistors have it. The trim search run at that point on the transistors
-(`signoff sim signoff/lna.toml trim --corner tt --at vdd=1.08 --at temp=-40`, extracted layout) gives
-upper-product slopes of 2.73, 4.45, 4.41, 4.11, 3.92, 3.80, 3.73 and 3.67 for codes 0 to 7, where the
-model gives 2.74, 2.56, 2.03, 2.92, 4.29, 3.74, 3.55 and 3.45. IIP3 from the lower product, which is
-the worse one there, is +8.48 dBm at code 3 on the transistors and +8.92 dBm on the model. At 1.2 V
-and 1.32 V and -40 C the two agree within 0.15 in slope (codes 0 to 3 at 1.2 V on the
-transistors: 3.74, 3.61, 3.55 and 3.50,
-against 3.83, 3.52, 3.42 and 3.36 on the model). So at tt and -40 C the transistors keep IIP3 near
-+8.5 dBm with every code but break the slope rule on the upper product at 1.08 V with every code but
-0, and at 1.2 V with codes 0 to 3 (code 3 on the window's edge, 3.50), and no
-single code keeps that rule over the three supplies at -40 C. This stands on signoff/pending.
+Note that on the transistors the upper product at tt, 1.08 V and -40 C is also partly cancelled, and
+its slope leaves the window there. The iip3 deck's compensator-on runs at that point on the extracted
+core (tt models, 1.08 V, -40 C) give upper-product slopes of 3.70, 3.81 and 4.10 for codes 2, 3 and 4,
+where the model gives 3.35, 3.53 and 3.11, and IIP3 of +8.37 dBm at code 4 (lower-product slope
+3.18). The full 8-code search at that point (`signoff sim signoff/lna.toml trim --corner tt --at
+vdd=1.08 --at temp=-40`) and at 1.2 and 1.32 V has not been rerun on the circuit as built. So at tt and
+-40 C the transistors keep IIP3 near +8.4 dBm but break the slope rule on the upper product at 1.08 V,
+which the model's grid does not show at code 4. This stands on signoff/pending.
 
 The planted fault tests/faults/bias_stub_rail.patch ties the foot of RBIAS and the top plate of CB1
 to the VB3 rail instead of VB1, in the core netlist, on the bias sheet and in the layout, so LVS still
-matches. M1's gate then sits near 0.4 V and M1 carries well under 1 mA. On a copy of the project with
-the patch applied, `signoff sim signoff/lna.toml model_grid` gave -16.78 dBm at tt, -17.37 dBm at ss
-and -16.79 dBm at ff, each at 1.08 V and -40 C (model). signoff's fault check reruns that row with the
-patch in every `make test`.
+matches. M1's gate then sits near 0.4 V and M1 carries well under 1 mA. In the fault check of the
+lna.toml run of the Results, the model_grid row read -17.32 to -18.22 dBm over the five corners with
+the patch applied (model), the least at ss_hot. signoff reruns that row with the patch in every
+`make test`.
 
 ### Intercept
 
 ![Intercept plot](img/iip3_intercept.png)
 
 Output fundamental and the worse IM3 product at OUT against input power per tone at tt and code 3,
-from doc/iip3_sweep.csv (`make sweep`, model). The lines are extrapolated at 1:1 and 3:1 from
--30 dBm, which gives +10.9 dBm with the compensator on and +5.2 dBm with it off. Each power above
--24 dBm is fitted over its own swing. Above -20 dBm with the compensator on, and above -24 dBm with it
-off, the fifth-order series no longer fits M1c (and at some powers M2 or the bias devices) within
-0.2 % of its sweep, because the devices leave saturation at the swing extremes, so those powers have
-no figure and are listed as such in the table.
+from doc/iip3_sweep.csv (`make sweep`, model), on the circuit before the sink was trimmed (commit
+4bbd639); the record has not been rerun on the circuit as built. The lines are extrapolated at 1:1 and
+3:1 from -30 dBm, which gave +10.9 dBm with the compensator on and +5.2 dBm with it off. Each power
+above -24 dBm is fitted over its own swing. Above -20 dBm with the compensator on, and above -24 dBm
+with it off, the fifth-order series no longer fits M1c (and at some powers M2 or the bias devices)
+within 0.2 % of its sweep, because the devices leave saturation at the swing extremes, so those powers
+have no figure and are listed as such in the table.
 
 ## Layout
 
@@ -274,30 +275,32 @@ no figure and are listed as such in the table.
 
 lna_core is drawn by layout/lna_core.tcl in Magic (`make layout`) inside its own VSS and VDD rings, and
 the picture is drawn by `make layout-image`. The amplifier is on the left, the compensator in the
-middle and the bias on the right. The 35 trim units sit common-centroid in a 7 by 5 array inside a
-ring of dummies at the lower right. The figures below come from the lna_core.toml run of `make test`,
-which checks the core on its own at the five corners.
+middle and the bias on the right. M2's 31 trim units sit common-centroid in a 7 by 5 array inside a
+ring of dummies at the lower right, with dummies at its four corners. The sink's 32 trim units sit
+right of it in an 8 by 4 array with a dummy at each row end, point-symmetric, under the row of their
+switches. The figures below come from the lna_core.toml run of `make test`, which checks the core on
+its own at the five corners.
 
 | Check | Result |
 |---|---|
 | Size | 199 by 199 um (39,601 um2) |
 | DRC, the kit's KLayout deck | no violation (density and antenna rules are not run) |
-| LVS, Magic and netgen | 84 devices (parallel ones merged) and 44 nets match |
-| Extracted wiring capacitance | 1071 fF in all, of which 80 fF touch OUT, 14 fF G and 34 fF S |
-| Extracted netlist | 472 devices: 447 MOSFET fingers, 12 resistors and 13 MIM capacitors |
-| Compensator current, code 7 over code 0 | 1.3057 (ss_cold) to 1.3530 (ff_hot), 1.3277 at tt, against 1.62 to 1.71 (unmet) |
+| LVS, Magic and netgen | 136 devices and 11 ports match |
+| Extracted wiring capacitance | 1255 fF in all, of which 79 fF touch OUT, 14 fF G and 34 fF S |
+| Extracted netlist | 538 devices: 513 MOSFET fingers, 12 resistors and 13 MIM capacitors |
+| Compensator current, code 7 over code 0 | 1.6336 (ss_hot) to 1.6830 (ss_cold), 1.6713 at tt, against 1.62 to 1.71 |
 
 The ratio in the last row is the rise of the supply current over its EN-low value, with OUT fed from
-its own source so that M1's current stays out (bench/trim_span.spice). Because M3's sink is not trimmed,
-the code moves only M2's share and the ratio sits well under the 35/21 of the units and the
-specification's 1.667. With the bit-2 group cut off from its switch the ratio falls to 1.132 to
-1.153. LVS catches that planted fault (tests/faults/layout_bit2_drain_via.patch); the row cannot,
-since it fails without the fault, so that case stands in signoff/pending.
+its own source so that M1's current stays out (bench/trim_span.spice). With the bit-2 group of M2's
+trim cut off from its switch (tests/faults/layout_bit2_drain_via.patch) the ratio falls to 1.428 to
+1.472, and both LVS and the row catch that planted fault.
 
 You can resize the compensator's passives in the layout's size array alone, since their wiring follows
 their sizes: RD up to 100 um as one bar, RL2 up to 40 um, and CC1 and CC2 up to 11 um a side. A square
 from x = 92 to 101.2 um and y = 134 to 143.2 um is kept free for a capacitor of up to 8 um a side from
-drain2 to VSS. DRC and LVS pass with RD at 60 and 76 um and CC2 at 10 and 11 um.
+drain2 to VSS. MB3R follows the size array too (DRC and LVS passed with it at 24 and 32 um). The sink's
+unit finger carries five Metal2 tracks, so it is 3 um wide; at 2.25 um the tracks no longer fit and
+DRC fails.
 
 ## Plots
 

@@ -405,44 +405,42 @@ Each candidate was run on a scratch copy of the project with trim code 3.
 
 ## Trim span of the compensator current
 
-The trim scales only M2's bias replica MG2R, by 0.75 + code/14. The follower's sink MSINK carries
-about 0.58 mA, more than M2, and is not trimmed, and M2 spans less than its replica because only
-its own source has MOFF2's drop. So the compensator current (the rise of the supply current over
-its EN-low value) moves by 1.328 at tt and 1.306 at ss_cold (the least) from code 0 to code 7,
-against the specification's plus or minus 25 %, which is 1.667 (`signoff run
-signoff/lna_core.toml`, trim_span, extracted core). The icomp_ratio row had been bounded at 1.26 to
-1.40, around the design's own spread; it is now bounded at 1.62 to 1.71.
+The trim used to scale only M2's bias replica MG2R, by 0.75 + code/14. The follower's sink MSINK
+carried about 0.58 mA, more than M2, and was not trimmed, so the compensator current (the rise of
+the supply current over its EN-low value) moved by 1.306 to 1.353 from code 0 to code 7 over the
+corners, against the specification's plus or minus 25 %, which is 1.667 (`signoff run
+signoff/lna_core.toml`, trim_span, extracted core of commit 4bbd639). An earlier change drew a sink
+trim and left it out, because its variants cost the IIP3 rise at tt or the product split at ff_cold.
+That change held every variant to a tenth of each listed miss's figure, which is tighter than the
+test that applies: every row must stay met at each corner where it holds, and no listed miss may
+worsen by more than a tenth of its figure (rise above 5.22 dB at tt, split under 2.64 dB at ff_cold
+and 2.40 dB at ff_hot, upper slope at tt, 1.08 V and -40 C under 4.52 at the chosen code).
 
-The mend that was built trims the sink as well. A second common-centroid array of 30 flat PMOS
-units (16 on with EN, groups of 2, 4 and 8 switched by T0 to T2) feeds the sink replica MB3R (24/0.5
-um), MG2R's source gets MOFF2R, a twin of MOFF2, and M2's base units fall from 21 to 17. Drawn, DRC
-and LVS clean, it spans 1.641 (ss_hot) to 1.698 (ss_cold), 1.690 at tt. It was not kept, because
-no variant held the IIP3 rise within a tenth of its 5.80 dB at tt. Trimming the sink reverses the
-code's pull on the injection: M3's own IM3 falls as its current rises, and that outweighs M2's
-weak rise, so a higher code injects less. IIP3 peaked highest where M2 carried 0.45 to 0.6 mA and
-the sink 0.56 to 0.59 mA (the old circuit at codes 1 and 2, attempt 4 at code 6), and a span of
-1.667 about such a sink current puts it near 0.75 mA at code 7, under 50 mV from Vdsat at ss_hot.
+The sink now has a trim of its own, and M2's base units fall from 21 to 17. Each attempt below was
+drawn, DRC and LVS clean, and run on the extracted core: the span with `signoff sim
+signoff/lna_core.toml trim_span` at the five corners, the headroom bench at the five corners, and
+IIP3 at tt from the trim search or from the iip3 deck's two compensator-on transients at single
+codes (marked probe).
 
-Each run below is the trim search (`signoff sim signoff/lna.toml trim --corner tt`) on the extracted
-core with the new bias devices added unextracted to a copy of its netlist, unless it says drawn. IIP3
-with the compensator off reads +5.24 to +5.40 dBm in every one.
+| Attempt | Change | Result | Verdict |
+|---|---|---|---|
+| 1 | The earlier sink trim as recorded: 16 base units of 3/1 um from PFLAT into MB3R 24/0.5 um (sink 0.61 mA at code 3), MOFF2R, CC2 8.5 um, RD 58 um | span 1.665 (ss_hot) to 1.722 (ss_cold); headroom 16.2 mV at ss_hot and code 7 (MSINK), where the design holds 55.4 mV; trim search IIP3 falls from +10.60 dBm at code 0 to +8.54 dBm at code 7, +9.53 dBm at code 3, a rise of about 4.2 dB | failed: headroom at ss_hot, rise, span over 1.71 at ss_cold |
+| 2 | MB3R 32 um, so the sink carries 0.47 mA at code 3, CC2 and RD as in attempt 1 | probe +11.06 dBm at code 3 (rise 5.82 dB), +10.45 and +10.46 dBm at codes 1 and 5; span 1.660 to 1.7175 | failed: span over 1.71 at ss_cold |
+| 3 | 18 base units (32 in all), MB3R 32 um, CC2 9 um, RD 56 um | span 1.634 (ss_hot) to 1.683 (ss_cold); `make map` and `make trim` choose code 4; `signoff run signoff/lna.toml` at code 4 meets every row that the design met, with headroom 53.4 mV at ss_hot, rise 5.87 dB at tt, split 2.47 dB at ff_cold and 2.23 dB at ff_hot; upper slope 4.10 at tt, 1.08 V, -40 C and code 4 | kept |
 
-| Attempt | Change on top of the sink trim | Best code, IIP3 | Rise there | Why left out |
-|---|---|---|---|---|
-| 1 | CC2 8.5 um, RD 58 um, to restore the strength | 3, +11.09 dBm | 5.85 dB | product split off at ff_cold 2.58 dB against 2.40 (iip3 bench at the five corners) |
-| 2 | RL2 cut to 25 and 27.5 um, CC2 and RD as built (31 and 33 um were stopped at code 3, still rising) | 3, +10.80 and 4, +10.82 dBm | 5.40 and 5.42 dB | rise |
-| 3 | M3 widened to 90 and 120 um, CC2 and RD as built | 7, +10.16 and 5, +8.96 dBm | under 4.8 dB | rise; the injection's phase turns |
-| 4, drawn | CC1 8.75 um and CDIV 7.7 um (k from 0.54 to 0.48), CC2 and RD as built | 4, +10.70 dBm, chosen by `make trim` after `make map` | 5.32 dB | rise; codes 5 and 6 (+11.12 dBm) fail the slope rule on the model's grid at tt, 1.08 V and -40 C, and code 7 at 1.2 V |
+Between attempts 1 and 2, RL2 of 30 and 27.5 um with attempt 1's sink raised the least headroom at
+ss_hot to 52.6 and 52.5 mV, and with RL2 at 30 um, CC2 at 9.3 um and RD at 48 um IIP3 still fell with
+the code (probe: +10.14, +9.92 and +9.42 dBm at codes 1, 3 and 5). In attempt 2 the sink share of
+the compensator current is the part with the smallest span, so a smaller sink raised the ratio
+(MB3R 35 um in seven fingers gave 1.649 to 1.711). Two more base units narrow the sink's own span
+to 32/18 and bring the ratio to 1.634 to 1.683, but they raise the sink by 9 % at every code, and
+with attempt 2's CC2 and RD the peak fell to code 1 (+11.16 dBm). CC2 of 9 um and RD of 56 um
+restore the strength and put the peak back at code 3 (probe: +11.26 dBm, rise 5.92 dB; 9.3 um and
+54 um with 16 base units had put it above code 5).
 
-Around attempt 4, CC1 and CDIV of 8.9 and 7.4 um peaked at code 6 with +11.17 dBm, and larger
-ratios (9.1 and 7.3, 9.2 and 7.15 um) pushed the peak above code 5; smaller ones (8.3 and 8.2, 7.9
-and 8.7 um) lowered it to +10.4 and +10.14 dBm. Raising the sink by 7 % and 14 % (MB3R 22.4 and 21
-um) with attempt 4's divider peaked at code 4 with +10.99 dBm (rise 5.62 dB) and at code 3 with
-+10.85 dBm (5.47 dB). A sink twice as wide peaked at +9.90 dBm. A sink of 0.35 um length at 0.61 mA
-left 38 mV of headroom at ss_hot, and the sink at the old 0.58 mA at code 3 left 26.8 mV there at
-code 7 (headroom bench, codes 0 and 7).
-
-The circuit stays as it was, and signoff/pending keeps the icomp_ratio row with 1.306, and the
-span fault, which that row cannot catch while it fails. LVS still catches the same fault. A mend
-that keeps the rise has to hold the sink's current at code 7 near today's, for example with a wider
-span on M2 and a narrower one on the sink, or with more headroom under the sink.
+A first `signoff run signoff/lna.toml` of attempt 3 at code 3, the probe's peak, found the upper
+product's slope at ff_cold at 3.51 with the compensator on, so the iip3 bench gave no figure there,
+and the model's grid at tt broke the slope rule at 1.08 V and -40 C (3.535). The map rules code 3 out
+at tt, and at code 4 the injection is a little weaker, so both hold. The trim search on the
+transistors hit signoff's 30-minute limit twice while other runs loaded the machine, and it was run
+again alone.

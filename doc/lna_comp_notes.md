@@ -32,12 +32,12 @@ tone leaves at least 50 mV of overdrive at the trough at every corner and code, 
 
 | Device | Size | Value and reason |
 |---|---|---|
-| M2 | sg13_lv_nmos 10.4/0.35 um, 4 fingers | 3.6 um^2, 1:1 with MG2R, 0.49 mA at code 2 |
+| M2 | sg13_lv_nmos 10.4/0.35 um, 4 fingers | 3.6 um^2, 1:1 with MG2R, 0.51 mA at code 4 |
 | RL2 | rsil 1/36 um | about 253 ohm, a drop that leaves every device 50 mV at ss_hot and code 7 |
 | M3 | sg13_lv_nmos 60/0.5 um, 12 fingers | narrow, so that its own IM3 is large, and a small gate load on RL2 |
-| MSINK | sg13_lv_nmos 80/0.5 um, 16 fingers | 0.58 mA, 8 times MB3R, flat over temperature |
-| RD | rsil 1/54 um | about 385 ohm, same width and orientation as RL2 |
-| CC1, CDIV, CC2 | cap_cmim 9.3, 7 and 9.3 um square | 130, 75 and 130 fF |
+| MSINK | sg13_lv_nmos 80/0.5 um, 16 fingers | 0.54 mA at code 4, 2.5 times MB3R, trimmed with M2, flat over temperature |
+| RD | rsil 1/56 um | about 400 ohm, same width and orientation as RL2 |
+| CC1, CDIV, CC2 | cap_cmim 9.3, 7 and 9 um square | 130, 75 and 122 fF |
 | RG2 | rppd 0.5/4 um | 2 kohm, so that M2's gate bias settles in about 1 ns |
 | MOFF2 | sg13_lv_nmos 40/0.13 um, 8 fingers | opens M2's source with EN low |
 | MOFF3 | sg13_lv_pmos 20/0.13 um, 4 fingers | holds source3 at VDD with EN low |
@@ -48,12 +48,12 @@ it expansive there. At 0.35 um M2 needs about 0.5 mA for a compressive term at e
 50 mV trough. M2's current is a weak lever on the injection in this circuit: scaling it by 1.67 (code 0 to
 code 7) raises the injected IM3 by only 18 % at every corner.
 
-The sink is not trimmed. M3's own distortion falls as its current rises, so a trimmed sink pulls the
-injection against M2. The trim therefore spans the compensator current short of the specification's
-plus or minus 25 % (lna_bias's notes give the figures and the variants that were run). Its current
-comes from the temperature-flat reference in lna_bias (see that block's
-notes). With a sink that followed IREF, the follower's IM3 fell at 105 C along with M2's, and the
-cold corners were overcompensated.
+The sink is trimmed with M2, from its own replica in lna_bias, so that the compensator current spans
+the specification's plus or minus 25 %. M3's own distortion falls as its current rises, so the
+sink's trim pulls the injection against M2's, and IIP3 peaks where the two balance, at codes 3
+and 4 on the extracted core at tt. The sink's current comes from the temperature-flat reference in lna_bias
+(see that block's notes). With a sink that followed IREF, the follower's IM3 fell at 105 C along
+with M2's, and the cold corners were overcompensated.
 
 With EN low, VG2 and VB3 are clamped to VSS, MOFF2 opens M2's source and MOFF3 holds source3 at VDD,
 so M3 has no gate drive whatever the swing on OUT. With source3 left floating, M3 conducted on the
@@ -63,37 +63,38 @@ troughs of the swing coupled through CC2, and the slope with the compensator off
 
 The iip3 bench prints the injected against the own IM3 of each product at -30 dBm
 (inject_ratio_lower, inject_ratio_upper and their phases), taken as V(OUT) with the compensator on,
-less off, over off. The table gives them at code 2 from `signoff run signoff/lna.toml` (`make test`)
+less off, over off. The table gives them at code 4 from `signoff run signoff/lna.toml` (`make test`)
 on the extracted core.
 
 | Corner | Ratios, lower and upper | Phases (degrees) | IIP3 on, off (dBm) | Steepest slope on |
 |---|---|---|---|---|
-| tt | 0.96, 0.88 | -162, +167 | +11.26, +5.40 | 2.99 |
-| ss_hot | 0.44, 0.41 | +173, +137 | +4.81, +3.73 | 3.03 |
-| ss_cold | 1.10, 1.07 | -165, +166 | +9.69, +4.96 | 3.17 |
-| ff_cold | 1.18, 1.05 | -143, -169 | +8.94, +6.80 | 3.13 |
-| ff_hot | 0.56, 0.50 | -159, +168 | +8.55, +5.84 | 3.03 |
+| tt | 0.97, 0.88 | -162, +167 | +11.21, +5.34 | 2.99 |
+| ss_hot | 0.45, 0.42 | +173, +137 | +4.77, +3.68 | 3.03 |
+| ss_cold | 1.19, 1.15 | -165, +165 | +8.81, +4.89 | 3.27 |
+| ff_cold | 1.17, 1.04 | -143, -169 | +8.96, +6.74 | 3.13 |
+| ff_hot | 0.54, 0.48 | -159, +168 | +8.38, +5.79 | 3.03 |
 
 The hot corners are undercompensated and the cold ones slightly over, and no corner reaches a null:
-every slope with the compensator on lies within 2.99 to 3.17. The phase at ff_cold leads by about
+every slope with the compensator on lies within 2.99 to 3.27. The phase at ff_cold leads by about
 20 degrees, because RD and CC2 are at their best-case values there and RD's corner moves up in
-frequency.
+frequency. At code 3 the cold corners are over further, and the upper product's slope at ff_cold
+reached 3.51.
 
 ## Mismatch
 
 The mismatch bench takes the compensator current as the step in supply current that EN makes, in one
-sample, at code 5. That step holds M2, the sink, the VG2 replica and the PTRIM feed, and it needs no
+sample, at code 5. That step holds M2, the sink, both replicas and the PTRIM feed, and it needs no
 device name, so the bench runs unchanged on the extracted core. The threshold of M2 is read from the
 device, which it finds by its nets.
 
 | Quantity, 30 samples at tt and code 5, extracted core | Mean | Sigma |
 |---|---|---|
-| Supply step (icomp_ua) | 1831 uA | 1.70 % of the mean |
-| M2 threshold (vth_m2_mv) | | 2.06 mV |
+| Supply step (icomp_ua) | 1847 uA | 1.74 % of the mean |
+| M2 threshold (vth_m2_mv) | | 1.93 mV |
 
-One code step moves the supply step by 69 uA, 3.8 % of its value at code 5, so three sigma of
-mismatch (5.1 %) is 1.3 code steps. The trim therefore keeps two codes on either side of the code
-chosen at tt, and code 3 leaves three codes below it and four above.
+One code step moves the compensator current by 124 uA, 6.5 % of its value at code 5, so three sigma
+of mismatch (5.2 %) is 0.8 code steps. The trim therefore keeps at least one code on either side of
+the code chosen at tt, and code 4 leaves four codes below it and three above.
 
 ## Currents against code
 
@@ -102,16 +103,16 @@ names devices, so it runs on the schematic only.
 
 | Code | M2 (uA) | MSINK (uA) | VG2 replica (uA) | Sink replica (uA) | Supply (mA) |
 |---|---|---|---|---|---|
-| 0 | 420 | 588 | 395 | 57.8 | 15.22 |
-| 1 | 455 | 586 | 432 | 57.8 | 15.29 |
-| 2 | 490 | 584 | 469 | 57.8 | 15.36 |
-| 3 | 524 | 582 | 507 | 57.8 | 15.43 |
-| 4 | 558 | 581 | 544 | 57.8 | 15.50 |
-| 5 | 591 | 579 | 581 | 57.8 | 15.57 |
-| 6 | 625 | 577 | 618 | 57.8 | 15.64 |
-| 7 | 658 | 575 | 655 | 57.8 | 15.71 |
+| 0 | 362 | 402 | 320 | 130 | 14.98 |
+| 1 | 400 | 438 | 357 | 145 | 15.10 |
+| 2 | 437 | 474 | 395 | 159 | 15.23 |
+| 3 | 475 | 510 | 432 | 174 | 15.35 |
+| 4 | 512 | 544 | 469 | 188 | 15.48 |
+| 5 | 548 | 579 | 506 | 203 | 15.60 |
+| 6 | 585 | 613 | 543 | 217 | 15.72 |
+| 7 | 621 | 647 | 580 | 232 | 15.84 |
 
-With EN low the supply current is 13.75 mA and M2 and MSINK carry under 0.1 uA.
+With EN low at code 7 the supply current is 13.79 mA, and M2 and MSINK carry under 0.1 uA.
 
 ## Tuning
 
@@ -126,25 +127,26 @@ RD, RL2, CC1 and CC2 can be resized in the layout's size array and on the sheet 
 4. Set the strength with CC2 so that inject_ratio_lower is near 1, then run `make trim`. CC2 is the
    steepest part, since the follower's IM3 grows with the cube of the current that it drives into
    CC2. RD and CC2 move together, so step both (doc/failures.md gives the pairs that were run).
-5. Use the sink current (MSOURCEB3 in lna_bias) only after CC2, since it moves the corners as well.
+5. Use the sink current (MB3R's width in lna_bias) only after CC2, since it moves the corners, the
+   headroom at ss_hot and code 7 and the trim's span as well. A higher sink current puts IIP3's peak
+   at a lower code.
 
-The trim search (doc/trim_search.csv, extracted core) peaks at code 2 with +11.27 dBm, code 1 reads
-+11.25 and code 3 +11.20 dBm. Codes 0 and 7 read +11.00 and +10.55 dBm, since the trim scales M2
-alone. The search also needs the slope rule to hold over the model's supply and temperature grid
-(doc/iip3_map.csv), which only codes 3 and 7 do, so the chosen code is 3. The tables above were
-taken at code 2, before that rule was added. At code 3, `make test` gives +11.20 dBm at tt and a rise
-of 5.80 dB (doc/datasheet.md).
+The trim search (doc/trim_search.csv, extracted core) peaks at code 3 with +11.26 dBm, and code 4
+reads +11.21 dBm. The search also needs the slope rule to hold over the model's supply and temperature
+grid (doc/iip3_map.csv), which at tt codes 0, 1, 2 and 4 do, so the chosen code is 4. At code 4,
+`make test` gives +11.21 dBm at tt and a rise of 5.87 dB (doc/datasheet.md).
 
 ## Known limits
 
-The rise at tt is 5.86 dB on the extracted core, under the specification's 6 dB. It is held there by
+The rise at tt is 5.87 dB at code 4 on the extracted core, under the specification's 6 dB. It is held there by
 the spread between the products, not by the strength or the mean phase of the injection. The injected
-products lie about 30 degrees apart against the own ones, and the upper one is 0.91 of the lower, so
+products lie about 30 degrees apart against the own ones, and the upper one is 0.91 of the lower
+(at code 4), so
 the best common scale and phase leave a residue of about a quarter of the own IM3 on each.
 
 The injection moves over the corners more than on the first design with a flat sink, because RD's
 corner with CC2 lies near the band and the passive corners move it. The ratio against tt is 0.46 at
-ss_hot and 1.23 at ff_cold on the lower product.
+ss_hot and 1.20 at ff_cold on the lower product.
 
 The compensator loads OUT, so the output tank must be tuned with it in place. Switching it on costs
-0.35 dB of gain at tt (gain_loss_db).
+0.34 dB of gain at tt (gain_loss_db).
