@@ -225,8 +225,8 @@ span row.
      - sparam bench, S21 at ss_hot
    * - 29
      - At tt, 1.08 V and -40 C the upper IM3 product is partly cancelled, and on the transistors its
-       slope is 3.70, 3.81 and 4.10 for codes 2, 3 and 4. The model's grid puts code 4 at 3.11
-       there, so its map passes code 4.
+       slope is 3.70, 3.81 and 4.10 for codes 2, 3 and 4, and code 4 fails at 1.2 V too. The
+       model's grid puts code 4 at 3.11 there, so its map passes code 4.
      - the slope rule off the corners, on the transistors; IIP3 there is near +8.4 dBm
      - None yet. Code 4 is chosen because it keeps the slope rule over the model's grid, and the
        transistor figures are printed in the datasheet. The fix lies in the compensator's tracking at

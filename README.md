@@ -80,9 +80,9 @@ Every figure uses the kit's MOSFET models in their default mode (rfmode 0). With
 | Trim span, compensator current at code 7 over code 0 (own row, lna_core) | 1.62 to 1.71, for the specification's plus or minus 25 % | 1.6336 and 1.6830 | ss_hot and ss_cold | met |
 
 The last line of that run reads SIGNOFF OPEN, because the open rows are on signoff/pending. That list
-also holds one finding of the project's own: at tt, 1.08 V and -40 C the transistors' upper IM3
-product leaves the slope window with code 4 (4.10), while IIP3 there stays near +8.4 dBm and the
-model does not show it (doc/datasheet.md, under the grid). The noise
+also holds one finding of the project's own: at tt and -40 C the transistors' upper IM3
+product leaves the slope window with code 4 at 1.08 V (4.10) and at 1.2 V, while IIP3 there stays
+near +8.4 dBm and the model does not show it (doc/datasheet.md, under the grid). The noise
 figure is taken at OUT with the buffer and mixer load attached, and S21 at RFOUT through the
 buffer. `signoff run signoff/lna_core.toml` checks the drawn core on its own (DRC, LVS, its
 extraction and the ratio of its compensator current at code 7 to code 0, with the planted fault that

@@ -246,8 +246,8 @@ core (tt models, 1.08 V, -40 C) give upper-product slopes of 3.70, 3.81 and 4.10
 where the model gives 3.35, 3.53 and 3.11, and IIP3 of +8.37 dBm at code 4 (lower-product slope
 3.18). The full 8-code search at that point (`signoff sim signoff/lna.toml trim --corner tt --at
 vdd=1.08 --at temp=-40`) and at 1.2 and 1.32 V has not been rerun on the circuit as built. So at tt and
--40 C the transistors keep IIP3 near +8.4 dBm but break the slope rule on the upper product at 1.08 V,
-which the model's grid does not show at code 4. This stands on signoff/pending.
+-40 C the transistors keep IIP3 near +8.4 dBm but break the slope rule on the upper product at 1.08 V
+and at 1.2 V, which the model's grid does not show at code 4. This stands on signoff/pending.
 
 The planted fault tests/faults/bias_stub_rail.patch ties the foot of RBIAS and the top plate of CB1
 to the VB3 rail instead of VB1, in the core netlist, on the bias sheet and in the layout, so LVS still
