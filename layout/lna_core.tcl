@@ -271,6 +271,26 @@ proc rowrail {first last y} {
     }
 }
 
+# Place a trim unit of the template's size at x, y, with a via from each even strip to its group's
+# Metal2 track and from each odd strip to VDD on track 0, tracks tpitch apart from the unit's bottom,
+# and tie a dummy's gate (group D, whose track is VDD) to its VDD strip
+proc trimunit {name template x y group tpitch} {
+    global size track
+    set size($name) $size($template)
+    mos $name sg13_lv_pmos $x $y
+    set strips [get $name strips]
+    for {set index 0} {$index < [llength $strips]} {incr index} {
+        set xs [lindex $strips $index]
+        set k [expr {$index % 2 ? 0 : $track($group)}]
+        set yt [expr {[get $name bottom] + 0.11 + $k * $tpitch}]
+        rect via1 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] [expr {$yt + $tpitch - 0.3}]
+    }
+    if {$group eq "D"} {
+        set xs [strip $name 1]
+        rect metal1 [expr {$xs - 0.13}] [expr {$y + 0.07}] [expr {$xs + 0.13}] [expr {[get $name bottom] + 0.1}]
+    }
+}
+
 # Draw the supply rings, VSS outside and VDD inside, Metal4 across and Metal3 up the sides
 foreach {a b} {0.5 2.5 3.5 5.5} {
     set c [expr {200.0 - $b}]
@@ -662,18 +682,8 @@ for {set row 0} {$row < 7} {incr row} {
             incr next($group)
         }
         set used($column,$row) [expr {$group ne "D"}]
-        set size($name) $size(MTRIM)
-        mos $name sg13_lv_pmos [expr {$ax + $column * $pitchx}] $y
+        trimunit $name MTRIM [expr {$ax + $column * $pitchx}] $y $group $tpitch
         set unit($column,$row) $name
-        foreach index {0 1 2} {
-            set k [expr {$index == 1 ? 0 : $track($group)}]
-            set yt [expr {[get $name bottom] + 0.11 + $k * $tpitch}]
-            rect via1 [expr {[strip $name $index] - 0.1}] $yt [expr {[strip $name $index] + 0.1}] [expr {$yt + $tpitch - 0.3}]
-        }
-        if {$group eq "D"} {
-            set x [strip $name 1]
-            rect metal1 [expr {$x - 0.13}] [expr {$y + 0.07}] [expr {$x + 0.13}] [expr {[get $name bottom] + 0.1}]
-        }
     }
 
     # Run the row's tracks from the left tap to their collectors
@@ -943,18 +953,8 @@ for {set row 0} {$row < 8} {incr row} {
             set group D
             set name DSTRIM_[incr dummies]
         }
-        set size($name) $size(MSTRIM)
-        mos $name $p [expr {$xsink + $column * $pitchx}] $y
+        trimunit $name MSTRIM [expr {$xsink + $column * $pitchx}] $y $group $tpitch
         set unit($column,$row) $name
-        foreach index {0 1} {
-            set k [expr {$index == 1 ? 0 : $track($group)}]
-            set yt [expr {[get $name bottom] + 0.11 + $k * $tpitch}]
-            rect via1 [expr {[strip $name $index] - 0.1}] $yt [expr {[strip $name $index] + 0.1}] [expr {$yt + $tpitch - 0.3}]
-        }
-        if {$group eq "D"} {
-            set x [strip $name 1]
-            rect metal1 [expr {$x - 0.13}] [expr {$y + 0.07}] [expr {$x + 0.13}] [expr {[get $name bottom] + 0.1}]
-        }
     }
     for {set k 0} {$k < 5} {incr k} {
         set yt [expr {[get $unit(0,$row) bottom] + 0.11 + $k * $tpitch}]
