@@ -197,8 +197,14 @@ proc last {name side} {
 }
 
 # Join one side of a MOSFET (0 drain, 1 source) with a Metal2 strap, low or high on the strips
+# A low and a high strap on one device run side by side over its width: 0.21 um apart (M2.b) while
+# both are 0.39 um high or less, else 0.24 um apart (M2.e), the height kept on the 5 nm grid.
 proc strap {name side where} {
-    set height [expr {min(1.0, ([get $name top] - [get $name bottom] - 0.32) / 2.0)}]
+    set span [expr {[get $name top] - [get $name bottom]}]
+    set height [expr {min(1.0, ($span - 0.32) / 2.0)}]
+    if {$height > 0.39} {
+        set height [expr {min(1.0, floor(($span - 0.35) * 100.0 + 1e-6) / 200.0)}]
+    }
     if {$where eq "low"} {
         set y1 [expr {[get $name bottom] + 0.06}]
     } else {

@@ -286,7 +286,7 @@ its own at the five corners.
 | Size | 199 by 199 um (39,601 um2) |
 | DRC, the kit's KLayout deck | no violation (density and antenna rules are not run) |
 | LVS, Magic and netgen | 136 devices and 11 ports match |
-| Extracted wiring capacitance | 1255 fF in all, of which 79 fF touch OUT, 14 fF G and 34 fF S |
+| Extracted wiring capacitance | 1254 fF in all, of which 79 fF touch OUT, 14 fF G and 34 fF S |
 | Extracted netlist | 538 devices: 513 MOSFET fingers, 12 resistors and 13 MIM capacitors |
 | Compensator current, code 7 over code 0 | 1.6336 (ss_hot) to 1.6830 (ss_cold), 1.6713 at tt, against 1.62 to 1.71 |
 
