@@ -6,7 +6,7 @@ cases (12 to 14). Findings 15 to 19 come from the review of the revised plan, an
 the review of the first landed circuit. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it now. Figures name their run and say whether they come from the
 schematic or the extracted core. Row 29 comes from the model's map, and row 30 from the drawn core's
-span row.
+span row, and row 31 from a spacing check of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,9 @@ span row.
      - the icomp_ratio row
      - The sink is trimmed too, from 32 units into MB3R.
      - ``signoff run signoff/lna_core.toml``: 1.634 to 1.683, and the span fault
+   * - 31
+     - Wide Metal2 straps of one device sat 0.21 um apart, under the kit's M2.e, in 10 places.
+     - kit rule M2.e
+     - The strap proc keeps straps wider than 0.39 um 0.24 um apart.
+     - a KLayout Metal2 space check under 0.24 um over runs of more than 1 um (none, run once on
+       the layout of commit c0590d5); signoff's deck does not report M2.e here, so no gate covers it

@@ -197,8 +197,9 @@ proc last {name side} {
 }
 
 # Join one side of a MOSFET (0 drain, 1 source) with a Metal2 strap, low or high on the strips
-# A low and a high strap on one device run side by side over its width: 0.21 um apart (M2.b) while
-# both are 0.39 um high or less, else 0.24 um apart (M2.e), the height kept on the 5 nm grid.
+# A low and a high strap on one device run side by side over its width: 0.21 um apart (M2.b)
+# while both are 0.39 um high or less, else at least 0.24 um apart (M2.e), the height kept on the
+# 5 nm grid.
 proc strap {name side where} {
     set span [expr {[get $name top] - [get $name bottom]}]
     set height [expr {min(1.0, ($span - 0.32) / 2.0)}]

@@ -109,7 +109,8 @@ and that drift is part of why the cancellation moves over the corners.
 ## Layout of the core
 
 Each was found by `signoff run signoff/lna_core.toml` or by a scratch extraction with
-`signoff extract signoff/lna_core.toml lna_core`, and fixed in layout/lna_core.tcl.
+`signoff extract signoff/lna_core.toml lna_core`, except where a note names another check, and
+fixed in layout/lna_core.tcl.
 
 - Tcl's integer division truncated w/ng, so a 180 um device in 24 fingers was drawn with 7 um fingers
   instead of 7.5 um. Sizes are now divided as doubles.
@@ -138,6 +139,11 @@ Each was found by `signoff run signoff/lna_core.toml` or by a scratch extraction
   tie of MPFLATDIODE landed 0.14 um from one of MSOURCEB1 where both cross the VDD rail (M3.b in
   `signoff run signoff/lna_core.toml --only drc,lvs`). Ties of the two rows within 0.8 um of each
   other are now bridged on Metal3 over the rail.
+- The low and high Metal2 straps of the devices with 2 um fingers (the trim switches, the feeds,
+  MENABLE, MFLATDIODE and MFLATFOLLOWER) were 0.77 um high and 0.21 um apart, under the 0.24 um of
+  M2.e in 10 places. The kit's deck, as signoff runs it, reported none; a Metal2 space check under
+  0.24 um over runs of more than 1 um found them. The strap proc now keeps wide straps 0.24 um
+  apart (0.755 um high on those devices).
 
 ## Product split hidden by an off-centre tank
 
